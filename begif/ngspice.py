@@ -1,0 +1,124 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+DECK = "deck.sp"
+LOG = "ngspice.log"
+
+FAILURES = re.compile(
+    r"\berror\b|\bfatal\b|timestep too small|simulation(?:s|\(s\))? aborted|no such vector|failed!",
+    re.IGNORECASE)
+ONE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Table(dict):
+    """Vectors of one wrdata file by name, the scale first."""
+
+    @property
+    def scale(self):
+        return next(iter(self.values()))
+
+
+def run(deck, folder, outputs=()):
+    folder = Path(folder)
+    if not ONE_THREAD.search(deck):
+        raise ValueError("deck has no 'set num_threads=1' line in its control block")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # clear a stale run so that its files can never be read as this one
+    for name in (DECK, LOG, *outputs):
+        (folder / name).unlink(missing_ok=True)
+    (folder / DECK).write_text(deck)
+
+    with open(folder / LOG, "w") as log:
+        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    text = (folder / LOG).read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}"
+                              f"{_tail(text)}")
+    check_log(text, folder)
+    return {name: read_wrdata(folder / name) for name in outputs}
+
+
+def check_log(text, where="log"):
+    bad = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
+    if bad:
+        shown = "\n  ".join(bad[:10])
+        raise SimulationError(f"ngspice reported a failure in {where}:\n  {shown}")
+
+
+def _tail(text, count=15):
+    lines = text.strip().splitlines()[-count:]
+    return ("\n  " + "\n  ".join(lines)) if lines else ", empty log"
+
+
+def read_wrdata(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise ValueError(f"{path}: empty file")
+
+    # ngspice ends every row with a newline, so a missing one means a cut file
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: last line has no newline, file is truncated")
+
+    lines = [line for line in text.splitlines() if line.strip()]
+    names = lines[0].split()
+    if len(names) < 2:
+        raise ValueError(f"{path}: header '{lines[0].strip()}' names no vector after the scale")
+    try:
+        [float(name) for name in names]
+    except ValueError:
+        pass
+    else:
+        raise ValueError(f"{path}: first line is numbers, not a header of names "
+                         "(wr_vecnames not set?)")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: header only, no data rows")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}:{number}: NaN or infinite value")
+        rows.append(row)
+    data = np.array(rows)
+
+    # a complex vector is written as two neighbouring columns under the same name
+    table = Table()
+    table[names[0]] = data[:, 0]
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if name in table:
+            raise ValueError(f"{path}: vector '{name}' appears twice")
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def vector(table, name, path="wrdata file"):
+    if name not in table:
+        raise ValueError(f"{path}: no vector '{name}', found {', '.join(table)}")
+    return table[name]

@@ -1,0 +1,196 @@
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from begif import measure
+from begif.ngspice import SimulationError, run, vector
+from begif.search import HIGH_TONE_HZ, LOW_TONE_HZ, search
+
+CELLS = ("cells/integrator.spice", "cells/biquad.spice", "cells/begif_filter.spice")
+FIXTURE = "benches/fixture.sp"
+NOMINAL_CODE = 23
+DEFAULT_CODE = re.compile(r"^[ \t]*\.param[ \t]+code[ \t]*=[ \t]*23[ \t]*$",
+                          re.IGNORECASE | re.MULTILINE)
+OUTPUT = "out.txt"
+
+SEARCH_PEAK = 5e-3
+SEARCH_START = 3e-6
+SEARCH_STOP = 8e-6
+
+IM3_LOW_HZ = 10.6e6
+IM3_HIGH_HZ = 10.8e6
+IM3_PEAK = 25e-3
+IM3_INPUT_PEAK = 0.05
+IM3_START = 4e-6
+IM3_STOP = 9e-6
+
+AC_START = "5meg"
+AC_STOP = "22meg"
+AC_PER_DECADE = 200
+
+
+@dataclass(frozen=True)
+class Setup:
+    root: Path
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls, root=None):
+        values = {}
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            value = os.environ.get(key)
+            if not value:
+                raise ValueError(f"{key} is not set")
+            values[key] = Path(value).resolve()
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not values[key].is_file():
+                raise ValueError(f"{key} names no file: {values[key]}")
+        if not values["SIGNOFF_DIR"].is_dir():
+            raise ValueError(f"SIGNOFF_DIR is not a folder: {values['SIGNOFF_DIR']}")
+        return cls(Path(root or Path.cwd()).resolve(), values["SIGNOFF_HEADER"],
+                   values["SIGNOFF_NETLIST"], values["SIGNOFF_DIR"])
+
+
+def two_tones(low_hz, high_hz, peak):
+    low, high, peak = f"{low_hz / 1e6:g}meg", f"{high_hz / 1e6:g}meg", f"{peak * 1e3:g}m"
+    return "\n".join([
+        f"vsp1 sp sp1 sin(0 {peak} {low})",
+        f"vsp2 sp1 vcm sin(0 {peak} {high})",
+        f"vsn1 sn sn1 sin(0 -{peak} {low})",
+        f"vsn2 sn1 vcm sin(0 -{peak} {high})",
+    ])
+
+
+AC_INPUT = "vsp sp vcm dc 0 ac 0.5\nvsn sn vcm dc 0 ac 0.5 180"
+
+
+class TransistorBench:
+    def __init__(self, setup, max_step="2n"):
+        self.setup = setup
+        self.max_step = max_step
+        self.compares = 0
+
+        paths = [setup.root / cell for cell in CELLS] + [setup.root / FIXTURE]
+        for path in paths:
+            if not path.is_file():
+                raise ValueError(f"missing {path}")
+        self.cells = paths[:-1]
+        self.fixture = paths[-1].read_text()
+        found = len(DEFAULT_CODE.findall(self.fixture))
+        if found != 1:
+            raise ValueError(f"{FIXTURE} has {found} '.param code=23' lines, expected one")
+
+    def deck(self, title, code, sources, analysis):
+        if not (isinstance(code, int) and 0 <= code < 64):
+            raise ValueError(f"code {code!r} is not a 6-bit integer")
+        fixture = DEFAULT_CODE.sub(f".param code={code}", self.fixture)
+        includes = [self.setup.header, self.setup.netlist] + self.cells
+        return "\n".join([
+            f"begif trim, {title} at code {code}",
+            *(f'.include "{path}"' for path in includes),
+            "",
+            f"* {FIXTURE} at code {code}",
+            fixture.rstrip(),
+            "",
+            "vbb bb 0 {vdd}",
+            sources,
+            "",
+            ".control",
+            "set num_threads=1",
+            "save v(outp) v(outn)",
+            analysis,
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {OUTPUT} v(outp) v(outn)",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def _differential(self, name, deck, scale):
+        table = run(deck, self.setup.folder / name, [OUTPUT])[OUTPUT]
+        path = self.setup.folder / name / OUTPUT
+        x = vector(table, scale, path)
+        return x, vector(table, "v(outp)", path) - vector(table, "v(outn)", path)
+
+    def _transient(self, name, title, code, sources, stop):
+        analysis = f"tran 1n {stop * 1e6:g}u 0 {self.max_step}"
+        return self._differential(name, self.deck(title, code, sources, analysis), "time")
+
+    def compare(self, code):
+        self.compares += 1
+        name = f"search{self.compares}_code{code}"
+        sources = two_tones(LOW_TONE_HZ, HIGH_TONE_HZ, SEARCH_PEAK)
+        time, output = self._transient(name, f"search trial {self.compares}", code,
+                                       sources, SEARCH_STOP)
+        low, high = measure.tone_amplitudes(time, output, [LOW_TONE_HZ, HIGH_TONE_HZ],
+                                            SEARCH_START, SEARCH_STOP)
+        return low, high
+
+    def passband(self, code, label):
+        analysis = f"ac dec {AC_PER_DECADE} {AC_START} {AC_STOP}"
+        deck = self.deck(f"ac sweep, {label}", code, AC_INPUT, analysis)
+        frequency, output = self._differential(f"ac_{label}", deck, "frequency")
+        return measure.edges(frequency, np.abs(output))
+
+    def intermod(self, code, label):
+        sources = two_tones(IM3_LOW_HZ, IM3_HIGH_HZ, IM3_PEAK)
+        time, output = self._transient(f"im3_{label}", f"two-tone im3, {label}", code,
+                                       sources, IM3_STOP)
+        return measure.im3_dbc(time, output, IM3_LOW_HZ, IM3_HIGH_HZ, IM3_START, IM3_STOP)
+
+
+def tone_gain_db(intermod):
+    gains = [20 * math.log10(amplitude / IM3_INPUT_PEAK)
+             for amplitude in (intermod.tone1, intermod.tone2)]
+    return max(gains, key=lambda gain: (abs(gain), gain))
+
+
+def trim(bench):
+    result = search(bench.compare)
+    for trial in result.trials:
+        decision = "keep" if trial.keep else "clear"
+        print(f"trial {trial.code}: a10.2 {trial.low:.6g} a11.2 {trial.high:.6g} {decision}")
+
+    # at most two ngspice processes, each in its own folder
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trimmed = pool.submit(bench.passband, result.code, "trimmed")
+        intermod = pool.submit(bench.intermod, result.code, "trimmed")
+        nominal = pool.submit(bench.passband, NOMINAL_CODE, "nominal")
+        trimmed, intermod, nominal = trimmed.result(), intermod.result(), nominal.result()
+
+    return [
+        ("code", result.code),
+        ("f0_untrimmed_mhz", nominal.centre / 1e6),
+        ("f0_mhz", trimmed.centre / 1e6),
+        ("bw_mhz", trimmed.bandwidth / 1e6),
+        ("im3_dbc", intermod.dbc),
+        ("gain_db", tone_gain_db(intermod)),
+    ]
+
+
+def main():
+    try:
+        setup = Setup.from_environment()
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        print(f"corner {corner}, vdd {os.environ.get('SIGNOFF_VDD', '?')} V, "
+              f"temp {os.environ.get('SIGNOFF_TEMP', '?')} C", flush=True)
+        lines = trim(TransistorBench(setup))
+    except (ValueError, OSError, SimulationError) as error:
+        print(f"begif.trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.7g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

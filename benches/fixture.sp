@@ -1,0 +1,48 @@
+* whole-filter fixture, included by every whole-filter bench
+* the including deck defines vbb (baseband supply at node bb) and the
+* input sources from vcm to sp and sn
+
+.param code=23
+.param b5={floor(code/32)}
+.param b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+
+* supply from the baseband through its lead
+rbb bb bbl 1
+lbb bbl vdd 3n
+
+* reference current
+iref bb iref 10u
+
+* static trim pins
+vt5 t5 0 {vdd*b5}
+vt4 t4 0 {vdd*b4}
+vt3 t3 0 {vdd*b3}
+vt2 t2 0 {vdd*b2}
+vt1 t1 0 {vdd*b1}
+vt0 t0 0 {vdd*b0}
+rt5 t5 trim5 1k
+rt4 t4 trim4 1k
+rt3 t3 trim3 1k
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
+
+* source impedance
+rsp sp inp 500
+rsn sn inn 500
+
+xdut vdd 0 inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 iref vcm begif_filter
+
+* next stage: one unit transconductor input and 50 fF per side
+cop outp 0 50f
+con outn 0 50f
+vnext next 0 {vdd}
+inext next irefn 10u
+xnextbias next 0 irefn nvbn nvbnc nvbpc nvcm bias
+vnop nop 0 1.05
+vnon non 0 1.05
+xnext outp outn nop non next nvbn nvbnc nvbpc next 0 ota

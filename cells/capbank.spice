@@ -1,0 +1,71 @@
+* trim capacitor bank of one integrating node, both sides
+.subckt capbank p n trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+
+* side p, fixed branch with its switch always on
+xcfp p bfp sky130_fd_pr__cap_mim_m3_1 w=30 l=43.2
+xsfp bfp vdd vss vss sky130_fd_pr__nfet_01v8 w=22.65 l=0.3 ad=6.57 as=6.57 pd=45.9 ps=45.9
+
+* side p, binary branches
+xc0p p b0p sky130_fd_pr__cap_mim_m3_1 w=4.835 l=4.835
+xs0p b0p trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc1p p b1p sky130_fd_pr__cap_mim_m3_1 w=9.82 l=4.835
+xs1p b1p trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc2p p b2p sky130_fd_pr__cap_mim_m3_1 w=19.79 l=4.835
+xs2p b2p trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xc3p p b3p sky130_fd_pr__cap_mim_m3_1 w=39.73 l=4.835
+xs3p b3p trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xc4p p b4p sky130_fd_pr__cap_mim_m3_1 w=79.61 l=4.835
+xs4p b4p trim4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.3 ad=1.95 as=1.95 pd=14 ps=14
+xc5p p b5p sky130_fd_pr__cap_mim_m3_1 w=159.4 l=4.835
+xs5p b5p trim5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 ad=3.9 as=3.9 pd=27.5 ps=27.5
+
+* side p, pull-downs of the bottom plates
+xd0p b0p b0p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1p b1p b1p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2p b2p b2p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3p b3p b3p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4p b4p b4p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd5p b5p b5p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* side n, fixed branch with its switch always on
+xcfn n bfn sky130_fd_pr__cap_mim_m3_1 w=30 l=43.2
+xsfn bfn vdd vss vss sky130_fd_pr__nfet_01v8 w=22.65 l=0.3 ad=6.57 as=6.57 pd=45.9 ps=45.9
+
+* side n, binary branches
+xc0n n b0n sky130_fd_pr__cap_mim_m3_1 w=4.835 l=4.835
+xs0n b0n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc1n n b1n sky130_fd_pr__cap_mim_m3_1 w=9.82 l=4.835
+xs1n b1n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc2n n b2n sky130_fd_pr__cap_mim_m3_1 w=19.79 l=4.835
+xs2n b2n trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xc3n n b3n sky130_fd_pr__cap_mim_m3_1 w=39.73 l=4.835
+xs3n b3n trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xc4n n b4n sky130_fd_pr__cap_mim_m3_1 w=79.61 l=4.835
+xs4n b4n trim4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.3 ad=1.95 as=1.95 pd=14 ps=14
+xc5n n b5n sky130_fd_pr__cap_mim_m3_1 w=159.4 l=4.835
+xs5n b5n trim5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 ad=3.9 as=3.9 pd=27.5 ps=27.5
+
+* side n, pull-downs of the bottom plates
+xd0n b0n b0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1n b1n b1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2n b2n b2n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3n b3n b3n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4n b4n b4n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd5n b5n b5n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire loads, bottom plates to substrate
+cwfp bfp vss 40f
+cw0p b0p vss 1f
+cw1p b1p vss 2f
+cw2p b2p vss 4f
+cw3p b3p vss 8f
+cw4p b4p vss 16f
+cw5p b5p vss 32f
+cwfn bfn vss 40f
+cw0n b0n vss 1f
+cw1n b1n vss 2f
+cw2n b2n vss 4f
+cw3n b3n vss 8f
+cw4n b4n vss 16f
+cw5n b5n vss 32f
+.ends capbank

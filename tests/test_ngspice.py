@@ -1,0 +1,94 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from begif import measure
+from begif.ngspice import SimulationError, check_log, read_wrdata, run
+
+CASES = Path(__file__).parent / "cases"
+GOOD = (" frequency       v(out)          v(out)          v(in)          \n"
+        " 1.00000000e+05  9.90099003e-01 -9.90099357e-02  1.00000000e+00 \n"
+        " 1.58489319e+05  9.75496615e-01 -1.54605850e-01  1.00000000e+00 \n")
+
+
+def test_ideal_deck(tmp_path):
+    deck = (CASES / "ideal_rc.sp").read_text()
+    tables = run(deck, tmp_path / "ideal", ["ac.txt", "tran.txt"])
+
+    ac = tables["ac.txt"]
+    assert list(ac) == ["frequency", "v(out)", "v(in)"]
+    assert np.iscomplexobj(ac["v(out)"])
+    expected = 1 / (1 + 1j * ac["frequency"] / 1e6)
+    assert ac["v(out)"] == pytest.approx(expected, rel=1e-5)
+    assert ac["v(in)"] == pytest.approx(np.ones(len(expected)))
+
+    tran = tables["tran.txt"]
+    assert list(tran) == ["time", "v(out)", "v(in)"]
+    assert not np.iscomplexobj(tran["v(out)"])
+    assert tran.scale[-1] == pytest.approx(3e-6)
+    amplitude, = measure.tone_amplitudes(tran["time"], tran["v(out)"], [1e6], 2e-6, 3e-6)
+    assert amplitude == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+
+
+def test_real_and_complex_columns(tmp_path):
+    path = tmp_path / "mixed.txt"
+    path.write_text(" frequency       lg              lg              m              \n"
+                    " 1.00000000e+05 -9.90099003e-01  9.90099357e-02  9.95037187e-01 \n")
+    table = read_wrdata(path)
+    assert table["lg"] == pytest.approx([-0.990099003 + 0.0990099357j])
+    assert table["m"] == pytest.approx([0.995037187])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    GOOD.splitlines(keepends=True)[0],
+    GOOD[:-30],
+    GOOD + " 2.51188643e+05  9.40649017e-01\n",
+    GOOD + " 2.51188643e+05  9.40649017e-01 -2.36280435e-01  1.0  5.0\n",
+    GOOD + " 2.51188643e+05  nan -2.36280435e-01  1.00000000e+00 \n",
+    " 1.0 2.0\n 3.0 4.0\n",
+])
+def test_bad_file_raises(tmp_path, text):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_wrdata(path)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+def test_garbled_file_raises():
+    with pytest.raises(ValueError, match="not a number"):
+        read_wrdata(CASES / "garbled.txt")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  bad  find(AT) : out of interval",
+    " meas tran bad find v(out) at=5u failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21",
+    "run simulation(s) aborted",
+    "Error: no such vector nothere",
+    "ERROR: fatal error in ngspice, exit(1)",
+    "stderr error: unknown subckt: xdut",
+])
+def test_log_failures_raise(line):
+    with pytest.raises(SimulationError):
+        check_log(f"Circuit: ideal\n{line}\nNo. of Data Rows : 11\n")
+
+
+def test_clean_log_passes():
+    check_log("Note: No compatibility mode selected!\n\nCircuit: ideal\n"
+              "No. of Data Rows : 11\nvmax = 7.56e-01 at= 3.6e-07\n")
+
+
+def test_deck_without_one_thread_raises(tmp_path):
+    deck = (CASES / "ideal_rc.sp").read_text().replace("set num_threads=1\n", "")
+    with pytest.raises(ValueError, match="num_threads"):
+        run(deck, tmp_path / "threads", ["ac.txt"])
+    assert not (tmp_path / "threads").exists()

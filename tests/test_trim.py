@@ -1,0 +1,52 @@
+import pytest
+
+from begif import trim
+from begif.measure import Intermod
+
+FIXTURE = ".param code=23\n.param b0={code-2*floor(code/2)}\nxdut vdd 0 inp inn outp outn begif_filter\n"
+
+
+@pytest.fixture
+def bench(tmp_path):
+    for name in (*trim.CELLS, trim.FIXTURE):
+        path = tmp_path / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(FIXTURE if name == trim.FIXTURE else f"* {name}\n")
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "netlist.spice").write_text("* leaves\n")
+    setup = trim.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    return trim.TransistorBench(setup)
+
+
+def test_deck_replaces_default_code(bench):
+    deck = bench.deck("search trial 1", 32, trim.two_tones(10.2e6, 11.2e6, 5e-3), "tran 1n 8u 0 2n")
+    lines = deck.splitlines()
+    assert ".param code=32" in lines
+    assert ".param code=23" not in deck
+    includes = [line for line in lines if line.startswith(".include")]
+    order = ["header.spice", "netlist.spice", *trim.CELLS]
+    assert [line.split('"')[1] for line in includes] == [str(bench.setup.root / name) for name in order]
+    assert lines.index(".param code=32") > lines.index(includes[-1])
+    assert "vsp1 sp sp1 sin(0 5m 10.2meg)" in lines
+    assert "vsn2 sn1 vcm sin(0 -5m 11.2meg)" in lines
+    assert "set num_threads=1" in lines
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("code", [-1, 64, 2.0])
+def test_deck_rejects_bad_code(bench, code):
+    with pytest.raises(ValueError):
+        bench.deck("x", code, "", "op")
+
+
+def test_fixture_without_default_code_raises(bench):
+    (bench.setup.root / trim.FIXTURE).write_text(FIXTURE.replace("code=23", "code=20"))
+    with pytest.raises(ValueError, match="code=23"):
+        trim.TransistorBench(bench.setup)
+
+
+def test_gain_of_larger_magnitude_keeps_sign():
+    low = Intermod(-40.0, 10.6e6, 10.8e6, 0.05 * 10 ** (-0.5 / 20), 0.05 * 10 ** (-2 / 20), 0, 0)
+    high = Intermod(-40.0, 10.6e6, 10.8e6, 0.05 * 10 ** (1 / 20), 0.05 * 10 ** (0.5 / 20), 0, 0)
+    assert trim.tone_gain_db(low) == pytest.approx(-2)
+    assert trim.tone_gain_db(high) == pytest.approx(1)
