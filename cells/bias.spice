@@ -10,10 +10,10 @@ xc0 vbn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xn1 pr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vcm, a replica of the pair over 0.3 v for the source mirrors
+* vcm, a replica of the pair over 0.26 v for the source mirrors
 xp2 vcm pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 vcm vcm sx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2 sx vss vss sky130_fd_pr__res_high_po w=0.35 l=46
+xr2 sx vss vss sky130_fd_pr__res_high_po w=0.35 l=36
 
 * nmos cascode gate
 xp3 vbnc pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,5 +21,5 @@ xn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42
 
 * pmos cascode gate
 xn4 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias
