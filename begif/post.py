@@ -13,6 +13,12 @@ TONE_INPUT_PEAK = 0.05
 TONE_START = 6e-6
 TONE_STOP = 16e-6
 RANGE_CODES = (0, 23, 63)
+PSRR_HZ = 10.7e6
+PSRR_START = 5e6
+PSRR_STOP = 22e6
+PSRR_LINEAR_STEP = 50e3
+PSRR_PER_DECADE = 200
+SOURCE_TOLERANCE = 1e-6
 
 
 def _folder():
@@ -49,22 +55,64 @@ def range_(folder):
     return lines
 
 
-def cmfb(folder):
-    paths = sorted(folder.glob("cmfb_*.txt"))
-    if not paths:
-        raise ValueError(f"no cmfb_*.txt files in {folder}")
-    lines = []
-    for path in paths:
-        frequency, loop_gain = _load(path, ["frequency", "lg"])
-        try:
-            margin = measure.phase_margin(frequency, loop_gain)
-        except ValueError as error:
-            raise ValueError(f"{path.name}: {error}") from None
-        lines.append(("pm_deg", margin))
-    return lines
+def _sweep(path, frequency):
+    if frequency[0] > PSRR_START or frequency[-1] < PSRR_STOP:
+        raise ValueError(f"{path.name}: sweep {frequency[0]:.6g} to {frequency[-1]:.6g} Hz "
+                         f"does not cover {PSRR_START:.6g} to {PSRR_STOP:.6g} Hz")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{path.name}: frequency is not strictly increasing")
+    linear = np.max(np.diff(frequency)) <= PSRR_LINEAR_STEP * (1 + 1e-6)
+    logarithmic = np.max(np.diff(np.log10(frequency))) <= (1 + 1e-6) / PSRR_PER_DECADE
+    if not (linear or logarithmic):
+        raise ValueError(f"{path.name}: sweep is coarser than {PSRR_LINEAR_STEP:.6g} Hz "
+                         f"or {PSRR_PER_DECADE} points a decade")
 
 
-KINDS = {"tone": tone, "range": range_, "cmfb": cmfb}
+def _source(path, name, value, expected):
+    error = np.max(np.abs(value - expected))
+    if not error <= SOURCE_TOLERANCE:
+        raise ValueError(f"{path.name}: {name} is off its intended ac value by {error:.3g} V")
+
+
+def psrr(folder):
+    names = ["frequency", "v(outp)", "v(outn)", "v(bb)", "v(sp)", "v(sn)", "v(vcm)"]
+
+    # differential signal run
+    path = folder / "psrr_signal.txt"
+    frequency, outp, outn, supply, inp, inn, _, op_outp, op_outn = _load(
+        path, names + ["op_outp", "op_outn"])
+    _sweep(path, frequency)
+    _source(path, "supply ripple v(bb)", supply, 0)
+    _source(path, "input v(sp) - v(sn)", inp - inn, 1)
+    passband = measure.edges(frequency, np.abs(outp - outn))
+
+    # operating point, repeated on every row
+    for name, column in (("op_outp", op_outp), ("op_outn", op_outn)):
+        if np.iscomplexobj(column) or np.ptp(column) != 0:
+            raise ValueError(f"{path.name}: {name} is not one real value on every row")
+    offset = abs(op_outp[0] - op_outn[0])
+
+    # supply ripple run
+    path = folder / "psrr_ripple.txt"
+    ripple_frequency, outp, outn, supply, inp, inn, vcm = _load(path, names)
+    _sweep(path, ripple_frequency)
+    _source(path, "supply ripple v(bb)", supply, 1)
+    _source(path, "input v(sp) - v(vcm)", inp - vcm, 0)
+    _source(path, "input v(sn) - v(vcm)", inn - vcm, 0)
+    ripple = outp - outn
+    ripple = abs(complex(np.interp(PSRR_HZ, ripple_frequency, ripple.real),
+                         np.interp(PSRR_HZ, ripple_frequency, ripple.imag)))
+    if not ripple > 0:
+        raise ValueError(f"{path.name}: differential ripple at {PSRR_HZ:.6g} Hz is zero")
+
+    return [
+        ("psrr_db", 20 * math.log10(passband.peak_gain / ripple)),
+        ("offset_mv", 1e3 * offset),
+        ("f0_mhz", passband.centre / 1e6),
+    ]
+
+
+KINDS = {"tone": tone, "range": range_, "psrr": psrr}
 
 
 def main(argv=None):

@@ -73,6 +73,8 @@ AC_INPUT = "vsp sp vcm dc 0 ac 0.5\nvsn sn vcm dc 0 ac 0.5 180"
 
 
 class TransistorBench:
+    name = "begif trim"
+
     def __init__(self, setup, max_step="2n"):
         self.setup = setup
         self.max_step = max_step
@@ -88,13 +90,13 @@ class TransistorBench:
         if found != 1:
             raise ValueError(f"{FIXTURE} has {found} '.param code=23' lines, expected one")
 
-    def deck(self, title, code, sources, analysis):
+    def netlist(self, title, code, sources):
         if not (isinstance(code, int) and 0 <= code < 64):
             raise ValueError(f"code {code!r} is not a 6-bit integer")
         fixture = DEFAULT_CODE.sub(f".param code={code}", self.fixture)
         includes = [self.setup.header, self.setup.netlist] + self.cells
-        return "\n".join([
-            f"begif trim, {title} at code {code}",
+        return [
+            f"{self.name}, {title} at code {code}",
             *(f'.include "{path}"' for path in includes),
             "",
             f"* {FIXTURE} at code {code}",
@@ -103,6 +105,11 @@ class TransistorBench:
             "vbb bb 0 {vdd}",
             sources,
             "",
+        ]
+
+    def deck(self, title, code, sources, analysis):
+        return "\n".join([
+            *self.netlist(title, code, sources),
             ".control",
             "set num_threads=1",
             "save v(outp) v(outn)",
@@ -148,6 +155,34 @@ class TransistorBench:
         return measure.im3_dbc(time, output, IM3_LOW_HZ, IM3_HIGH_HZ, IM3_START, IM3_STOP)
 
 
+FREQUENCY_TOLERANCE = 1e-9
+
+
+def grid(name, actual, expected):
+    if actual.size != expected.size or not np.allclose(actual, expected, rtol=FREQUENCY_TOLERANCE,
+                                                       atol=0):
+        raise ValueError(f"{name}: frequencies {actual[0]:.6g} to {actual[-1]:.6g} Hz in "
+                         f"{actual.size} points, expected {expected[0]:.6g} to "
+                         f"{expected[-1]:.6g} Hz in {expected.size}")
+
+
+class AcSearchBench(TransistorBench):
+    """The same search, with amplitudes from a short AC run in place of a two-tone transient."""
+
+    def compare(self, code):
+        self.compares += 1
+
+        # ngspice returns only the first point of a two-point linear sweep, so the
+        # sweep takes three and the ends are used
+        analysis = f"ac lin 3 {LOW_TONE_HZ / 1e6:g}meg {HIGH_TONE_HZ / 1e6:g}meg"
+        deck = self.deck(f"search trial {self.compares}", code, AC_INPUT, analysis)
+        frequency, output = self._differential(f"search{self.compares}_code{code}", deck,
+                                               "frequency")
+        grid(f"search trial {self.compares}", frequency,
+             np.linspace(LOW_TONE_HZ, HIGH_TONE_HZ, 3))
+        return abs(output[0]), abs(output[-1])
+
+
 def tone_gain_db(intermod):
     gains = [20 * math.log10(amplitude / IM3_INPUT_PEAK)
              for amplitude in (intermod.tone1, intermod.tone2)]
@@ -177,19 +212,23 @@ def trim(bench):
     ]
 
 
-def main():
+def command(program, bench_class, measure_bench):
     try:
         setup = Setup.from_environment()
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         print(f"corner {corner}, vdd {os.environ.get('SIGNOFF_VDD', '?')} V, "
               f"temp {os.environ.get('SIGNOFF_TEMP', '?')} C", flush=True)
-        lines = trim(TransistorBench(setup))
+        lines = measure_bench(bench_class(setup))
     except (ValueError, OSError, SimulationError) as error:
-        print(f"begif.trim: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in lines:
         print(f"{name} = {value:.7g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
+
+
+def main():
+    return command("begif.trim", TransistorBench, trim)
 
 
 if __name__ == "__main__":

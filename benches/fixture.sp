@@ -10,6 +10,17 @@
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b0={code-2*floor(code/2)}
 
+* second code, applied at tstep; by default it equals code and tstep lies beyond every run
+.param code2={code}
+.param tstep=1
+.param tedge=5n
+.param s5={floor(code2/32)}
+.param s4={floor(code2/16)-2*floor(code2/32)}
+.param s3={floor(code2/8)-2*floor(code2/16)}
+.param s2={floor(code2/4)-2*floor(code2/8)}
+.param s1={floor(code2/2)-2*floor(code2/4)}
+.param s0={code2-2*floor(code2/2)}
+
 * supply from the baseband through its lead
 rbb bb bbl 1
 lbb bbl vdd 3n
@@ -17,13 +28,13 @@ lbb bbl vdd 3n
 * reference current
 iref bb iref 10u
 
-* static trim pins
-vt5 t5 0 {vdd*b5}
-vt4 t4 0 {vdd*b4}
-vt3 t3 0 {vdd*b3}
-vt2 t2 0 {vdd*b2}
-vt1 t1 0 {vdd*b1}
-vt0 t0 0 {vdd*b0}
+* trim pins, from code to code2 at tstep
+vt5 t5 0 pwl(0 {vdd*b5} {tstep} {vdd*b5} {tstep+tedge} {vdd*s5})
+vt4 t4 0 pwl(0 {vdd*b4} {tstep} {vdd*b4} {tstep+tedge} {vdd*s4})
+vt3 t3 0 pwl(0 {vdd*b3} {tstep} {vdd*b3} {tstep+tedge} {vdd*s3})
+vt2 t2 0 pwl(0 {vdd*b2} {tstep} {vdd*b2} {tstep+tedge} {vdd*s2})
+vt1 t1 0 pwl(0 {vdd*b1} {tstep} {vdd*b1} {tstep+tedge} {vdd*s1})
+vt0 t0 0 pwl(0 {vdd*b0} {tstep} {vdd*b0} {tstep+tedge} {vdd*s0})
 rt5 t5 trim5 1k
 rt4 t4 trim4 1k
 rt3 t3 trim3 1k

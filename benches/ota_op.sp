@@ -21,10 +21,15 @@ let ncopy = margin(@m.xdut.xmm1.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xmm1.msky
 let ncasc = margin(@m.xdut.xmq1.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xmq1.msky130_fd_pr__nfet_01v8[vdsat])
 let pcm = margin(@m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let ib = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let icm = -@m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[id]
-echo margin_pair_mv = $&pair
-print 1000*pair 1000*mirror 1000*pcopy 1000*pcasc 1000*ncopy 1000*ncasc 1000*pcm
-print v(vcm) v(vbn) v(vbnc) v(vbpc) v(vcmfb) v(xdut.sa) v(xdut.da) v(xdut.pa) v(xdut.qp)
-print 1e6*ib 1e6*icm @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-print -1e6*i(vdd)
+let margin_pair_mv = 1000*pair
+let margin_mirror_mv = 1000*mirror
+let margin_pcopy_mv = 1000*pcopy
+let margin_pcascode_mv = 1000*pcasc
+let margin_ncopy_mv = 1000*ncopy
+let margin_ncascode_mv = 1000*ncasc
+let margin_correction_mv = 1000*pcm
+let ib_ua = 1e6*ib
+let vcm_v = v(vcm)
+print margin_pair_mv margin_mirror_mv margin_pcopy_mv margin_pcascode_mv margin_ncopy_mv margin_ncascode_mv margin_correction_mv
+print ib_ua vcm_v
 .endc

@@ -28,7 +28,7 @@ meas tran idd avg i(vbb) from=6u to=16u
 
 set wr_singlescale
 set wr_vecnames
-wrdata $SIGNOFF_DIR/tone.txt v(outp) v(outn)
+wrdata tone.txt v(outp) v(outn)
 let cm_error_mv = 1000*cm1a
 print cm_error_mv
 let cm_error_mv = 1000*cm1b

@@ -39,7 +39,7 @@ def folder(tmp_path, monkeypatch):
 
 
 def test_tone(folder, capsys):
-    time = np.linspace(0, 15e-6, 15001)
+    time = np.linspace(0, 16e-6, 16001)
     output = 0.05 * 10 ** (-1.5 / 20) * np.sin(2 * np.pi * 10.7e6 * time)
     write_table(folder / "tone.txt", {"time": time, "v(outp)": 0.9 + output / 2,
                                       "v(outn)": 0.9 - output / 2})
@@ -60,34 +60,78 @@ def test_range(folder, capsys):
     assert values["down_pct"] == pytest.approx(100 * (1 - 7 / 10.7), abs=0.2)
 
 
-def loop(frequency, second_pole):
-    s = 1j * frequency
-    return 300 / ((1 + s / 1e5) * (1 + s / second_pole))
-
-
-def test_cmfb_prints_every_loop(folder, capsys):
-    frequency = np.logspace(2, 10, 401)
-    for name, pole in (("cmfb_a.txt", 3e8), ("cmfb_b.txt", 1e7)):
-        write_table(folder / name, {"frequency": frequency, "lg": loop(frequency, pole)})
-    lines = figures(capsys, "cmfb")
-    assert [name for name, _ in lines] == ["pm_deg", "pm_deg"]
-    assert lines[0][1] > 80 and 20 < lines[1][1] < 50
-
-
-@pytest.mark.parametrize("fault", ["no crossing", "unreadable", "none"])
-def test_cmfb_fails_on_any_bad_loop(folder, capsys, fault):
-    frequency = np.logspace(2, 10, 401)
-    if fault != "none":
-        write_table(folder / "cmfb_a.txt", {"frequency": frequency, "lg": loop(frequency, 3e8)})
-    if fault == "no crossing":
-        write_table(folder / "cmfb_b.txt", {"frequency": frequency[:100],
-                                           "lg": loop(frequency[:100], 1e7)})
-    elif fault == "unreadable":
-        (folder / "cmfb_b.txt").write_text(" frequency lg lg\n 1.0e+02 3.0e+02\n")
-    assert post.main(["cmfb"]) == 1
-    assert capsys.readouterr().out == ""
-
-
 def test_missing_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["tone"]) == 1
+
+
+# supply rejection
+
+PSRR_FREQUENCY = np.linspace(5e6, 22e6, 341)
+
+
+def write_psrr(folder, fault=None):
+    frequency = PSRR_FREQUENCY
+    if fault == "coarse sweep":
+        frequency = np.linspace(5e6, 22e6, 101)
+    elif fault == "short sweep":
+        frequency = np.linspace(8e6, 22e6, 281)
+    vcm = np.full(frequency.size, 3e-5 + 1e-5j)
+
+    signal = 0.9 * cascade(frequency, 10.7e6)
+    supply = np.full(frequency.size, 1e-3 if fault == "ripple in signal run" else 0, complex)
+    op_outn = np.full(frequency.size, 1.05)
+    if fault == "op varies":
+        op_outn[7] = 1.04
+    write_table(folder / "psrr_signal.txt", {
+        "frequency": frequency, "v(outp)": signal / 2, "v(outn)": -signal / 2,
+        "v(bb)": supply, "v(sp)": vcm + 0.5, "v(sn)": vcm - 0.5, "v(vcm)": vcm,
+        "op_outp": np.full(frequency.size, 1.062), "op_outn": op_outn})
+
+    common = 0.07 - 0.03j
+    ripple = 0.01 * np.exp(1j * frequency / 1e6) * (fault != "no ripple")
+    vcm = np.full(frequency.size, 0.19 + 0.006j)
+    inp = vcm + (0.5 if fault == "signal in ripple run" else 0)
+    write_table(folder / "psrr_ripple.txt", {
+        "frequency": frequency, "v(outp)": common + ripple / 2, "v(outn)": common - ripple / 2,
+        "v(bb)": np.ones(frequency.size, complex), "v(sp)": inp, "v(sn)": vcm, "v(vcm)": vcm})
+
+
+def test_psrr(folder, capsys):
+    write_psrr(folder)
+    lines = figures(capsys, "psrr")
+    assert [name for name, _ in lines] == ["psrr_db", "offset_mv", "f0_mhz"]
+    values = dict(lines)
+    assert values["psrr_db"] == pytest.approx(20 * math.log10(0.9 / 0.01), abs=1e-3)
+    assert values["offset_mv"] == pytest.approx(12, abs=1e-6)
+    assert values["f0_mhz"] == pytest.approx(10.7, rel=1e-3)
+
+
+def test_psrr_ripple_between_points(folder, capsys):
+    write_psrr(folder)
+    frequency = np.linspace(4.975e6, 22.025e6, 342)
+    ripple = 0.01 + 0.002 * (frequency - 10.7e6) / 1e6
+    write_table(folder / "psrr_ripple.txt", {
+        "frequency": frequency, "v(outp)": ripple / 2 + 0j, "v(outn)": -ripple / 2 + 0j,
+        "v(bb)": np.ones(frequency.size, complex), "v(sp)": np.zeros(frequency.size, complex),
+        "v(sn)": np.zeros(frequency.size, complex), "v(vcm)": np.zeros(frequency.size, complex)})
+    values = dict(figures(capsys, "psrr"))
+    assert values["psrr_db"] == pytest.approx(20 * math.log10(0.9 / 0.01), abs=1e-3)
+
+
+@pytest.mark.parametrize("fault", ["missing signal", "missing ripple", "garbled", "empty",
+                                   "ripple in signal run", "signal in ripple run", "no ripple",
+                                   "coarse sweep", "short sweep", "op varies"])
+def test_psrr_fails_on_bad_run(folder, capsys, fault):
+    write_psrr(folder, fault)
+    if fault == "missing signal":
+        (folder / "psrr_signal.txt").unlink()
+    elif fault == "missing ripple":
+        (folder / "psrr_ripple.txt").unlink()
+    elif fault == "garbled":
+        path = folder / "psrr_ripple.txt"
+        path.write_text(path.read_text().replace("e-02", "e-0z", 1))
+    elif fault == "empty":
+        (folder / "psrr_signal.txt").write_text("")
+    assert post.main(["psrr"]) == 1
+    assert capsys.readouterr().out == ""

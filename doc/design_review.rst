@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below is a case worked through the
+plan that showed a fault, with the fix that the design carries and the bench
+or run that covers it. DR-1 to DR-9 come from the first review, DR-10 and
+DR-11 from a second reading of the plan against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - At ss_cold (1.71 V, -40 C) a pfet_01v8 diode load has a threshold near
+       1.15 V. The pair drains sit so low that the pair leaves saturation at
+       the tone peak, and no common mode suits both the pair and its source
+       mirrors.
+     - Every PMOS of the transconductor is pfet_01v8_lvt, and the CMFB pair is
+       nfet_01v8_lvt.
+     - ota_op bench at every corner (margins above saturation of the pair,
+       source mirrors, copies and cascodes, table in the README); im3 and
+       function rows at ss_cold.
+   * - DR-2
+     - high
+     - At ss_cold the lvt pair's threshold with body effect is 0.565 V. With
+       the common mode at 0.95 V the pair sources fall under the 0.20 V that
+       the source mirrors need.
+     - VCM is made by the bias block as a replica of the pair's gate-source
+       voltage over 0.26 V, so it follows the threshold over corners (1.01 V
+       at ss_cold, 0.99 V at tt).
+     - As DR-1.
+   * - DR-3
+     - high
+     - Excess phase of about 0.04 rad per transconductor raises Q to about 16,
+       and with 1 um mirrors the biquad oscillates.
+     - PMOS mirrors at L = 0.35 um, phase lag measured by the ota_ac bench at
+       every corner (19 to 29 mrad), and a series lead in every capacitor
+       branch (switch plus poly resistor, tau_z about 0.2 ns) sized so that
+       the trimmed bandwidth is near 0.86 MHz.
+     - ota_ac bench at every corner; bandwidth row at every corner (trim
+       bench).
+   * - DR-4
+     - high
+     - The IM3 budget left out the internal gain at high Q and the loss of
+       degeneration at ff_hot, which reach -30 dBc.
+     - Degeneration N of about 3.4; IM3 is judged after trim at every corner.
+     - im3 row at every corner (trim bench). The model's IM3 comes with the
+       model and is listed in signoff/pending.
+   * - DR-5
+     - high
+     - The common-mode capacitance of a node doubles from code 0 to code 63,
+       and the sense resistors put a pole near 5 to 7 MHz, so a loop with
+       60 degrees at code 23 keeps about 50 degrees at code 0.
+     - A 136 fF MIM capacitor across each 1 Mohm sense resistor; the cmfb
+       bench runs at codes 0 and 63 and prints one margin for each loop and
+       code.
+     - cmfb_phase_margin row (cmfb bench).
+   * - DR-6
+     - medium
+     - Edges of a sweep that ends inside the response clamp at the sweep end,
+       and a loop gain with no 0 dB crossing keeps the previous margin.
+     - Sweeps from 5 to 22 MHz; the edge and phase-margin measurements raise
+       an error and never return a clamped or earlier value.
+     - tests/test_measure.py (edge outside the sweep on either side, loop gain
+       that never crosses 1, both raise).
+   * - DR-7
+     - medium
+     - After a trim at power-up the centre drifts about -0.13% per kelvin, so
+       a die trimmed at 27 C leaves the centre row after a few kelvin.
+     - The datasheet states the drift and when to trim again; the model
+       records a trim at 27 C read at -40 and 85 C.
+     - Not built yet: the model record and the datasheet are listed in
+       signoff/pending (model, datasheet).
+   * - DR-8
+     - medium
+     - Attenuation and noise taken at code 23 at other corners read the
+       filter off its centre.
+     - The noise bench searches the code by AC amplitudes at its own corner
+       and temperature before .noise; attenuation is taken at the code that
+       the model search returns.
+     - noise row (noise bench). Attenuation comes with the model (pending).
+   * - DR-9
+     - low
+     - A branch that is off during the supply ramp keeps its bottom plate near
+       the top plate's voltage, and the first trial code then steps every
+       node's common mode by about -0.33 V.
+     - A diode-connected pull-down on each bottom plate; the codestep bench
+       measures the settling after a code step at ss_cold.
+     - codestep bench at ss_cold (figures in the README); startup row.
+   * - DR-10
+     - high
+     - Supply rejection is judged on the schematic, where the two outputs are
+       balanced. A drawn integrator that couples 16 fF more from VDD to one
+       output than to the other gives -30 dB on its own.
+     - supply_rejection is taken from the 20 mismatch samples with the
+       extracted integrator placed back in its biquad.
+     - Not built yet: the psrr bench runs on the schematic, and the row
+       stays in signoff/pending until the drawn integrator exists.
+   * - DR-11
+     - high
+     - The switch resistance of the capacitor bank rises at slow, hot and
+       1.71 V, so its lead widens the trimmed bandwidth past 1.0 MHz there,
+       although the locked corners pass.
+     - Shorter PMOS mirrors (less lag, so less lead), longer PMOS output
+       cascodes (half the output conductance), and a lead split between a
+       wide switch and a poly resistor. The first cut read 1.05 MHz at the
+       slow-hot crossing; the design now reads about 0.92 MHz there.
+     - Project rows bandwidth_slow_hot and bandwidth_fast_cold (crossing
+       bench at ss_cold with 85 C, and at ff_hot with -40 C).
