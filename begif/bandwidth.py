@@ -1,15 +1,11 @@
 import math
 import sys
 
-from begif.search import search
-from begif.trim import AcSearchBench, command
+from begif.trim import AcSearchBench, command, searched
 
 
 def bandwidth(bench):
-    result = search(bench.compare)
-    for trial in result.trials:
-        decision = "keep" if trial.keep else "clear"
-        print(f"trial {trial.code}: h10.2 {trial.low:.6g} h11.2 {trial.high:.6g} {decision}")
+    result = searched(bench)
     band = bench.passband(result.code, "trimmed")
     return [
         ("code", result.code),

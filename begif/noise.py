@@ -5,8 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from begif.ngspice import run, vector
-from begif.search import search
-from begif.trim import AC_INPUT, AcSearchBench, command, grid
+from begif.trim import AC_INPUT, AcSearchBench, command, grid, searched
 
 NOISE_START = 9.7e6
 NOISE_STOP = 11.7e6
@@ -73,10 +72,7 @@ class NoiseBench(AcSearchBench):
 
 
 def noise(bench):
-    result = search(bench.compare)
-    for trial in result.trials:
-        decision = "keep" if trial.keep else "clear"
-        print(f"trial {trial.code}: h10.2 {trial.low:.6g} h11.2 {trial.high:.6g} {decision}")
+    result = searched(bench)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         passband = pool.submit(bench.passband, result.code, "trimmed")

@@ -1,14 +1,10 @@
-import os
-import sys
-from pathlib import Path
-
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
 from begif import measure
-from begif.ngspice import SimulationError, read_wrdata, vector
+from begif.ngspice import read_wrdata, vector
 
 
 def response(path):
@@ -37,28 +33,3 @@ def ac(folder, title):
 
     return [("f0_mhz", band.centre / 1e6), ("bw_mhz", band.bandwidth / 1e6),
             ("gain_db", 20 * np.log10(band.peak_gain))]
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv != ["ac"]:
-        print("usage: python3 -m begif.plot ac", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("begif.plot: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    title = f"whole filter at code 23, schematic, corner {corner}"
-    try:
-        lines = ac(Path(folder), title)
-    except (ValueError, OSError, SimulationError) as error:
-        print(f"begif.plot: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.7g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

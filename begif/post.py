@@ -112,7 +112,13 @@ def psrr(folder):
     ]
 
 
-KINDS = {"tone": tone, "range": range_, "psrr": psrr}
+def ac(folder):
+    from begif import plot
+    title = f"whole filter at code 23, schematic, corner {os.environ.get('SIGNOFF_CORNER', '')}"
+    return plot.ac(folder, title)
+
+
+KINDS = {"tone": tone, "range": range_, "psrr": psrr, "ac": ac}
 
 
 def main(argv=None):

@@ -189,11 +189,16 @@ def tone_gain_db(intermod):
     return max(gains, key=lambda gain: (abs(gain), gain))
 
 
-def trim(bench):
+def searched(bench):
     result = search(bench.compare)
     for trial in result.trials:
         decision = "keep" if trial.keep else "clear"
-        print(f"trial {trial.code}: a10.2 {trial.low:.6g} a11.2 {trial.high:.6g} {decision}")
+        print(f"trial {trial.code}: 10.2 MHz {trial.low:.6g}, 11.2 MHz {trial.high:.6g}, {decision}")
+    return result
+
+
+def trim(bench):
+    result = searched(bench)
 
     # at most two ngspice processes, each in its own folder
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -28,10 +28,10 @@ let cm1 = (v(xdut.mp) + v(xdut.mn))/2 - v(vcm)
 let cm2 = (v(xdut.xbq1.bp) + v(xdut.xbq1.bn))/2 - v(vcm)
 let cm3 = (v(outp) + v(outn))/2 - v(vcm)
 let cm4 = (v(xdut.xbq2.bp) + v(xdut.xbq2.bn))/2 - v(vcm)
-let d1 = abs(cm1 - sum(before*cm1)/sum(before))
-let d2 = abs(cm2 - sum(before*cm2)/sum(before))
-let d3 = abs(cm3 - sum(before*cm3)/sum(before))
-let d4 = abs(cm4 - sum(before*cm4)/sum(before))
+let d1 = abs(cm1 - mean(before*cm1)/mean(before))
+let d2 = abs(cm2 - mean(before*cm2)/mean(before))
+let d3 = abs(cm3 - mean(before*cm3)/mean(before))
+let d4 = abs(cm4 - mean(before*cm4)/mean(before))
 let d12 = (d1 + d2 + abs(d1 - d2))/2
 let d34 = (d3 + d4 + abs(d3 - d4))/2
 let worst = (d12 + d34 + abs(d12 - d34))/2

@@ -31,7 +31,7 @@ meas ac gm1 find gmabs at=1meg
 meas ac gmre1 find gmre at=1meg
 meas ac ph0 find gmph at=10.7meg
 let yout = (i(eop2) - i(eon2)) / 2
-let gout = real(yout)
+let gout = -real(yout)
 meas ac gout1 find gout at=10.7meg
 let gout_us = 1e6 * gout1
 let gm_us = 1e6 * gm1

@@ -42,7 +42,7 @@ DR-11 from a second reading of the plan against the specification.
        and with 1 um mirrors the biquad oscillates.
      - PMOS mirrors at L = 0.35 um, phase lag measured by the ota_ac bench at
        every corner (19 to 29 mrad), and a series lead in every capacitor
-       branch (switch plus poly resistor, tau_z about 0.2 ns) sized so that
+       branch (switch plus poly resistor, tau_z about 0.14 ns) sized so that
        the trimmed bandwidth is near 0.86 MHz.
      - ota_ac bench at every corner; bandwidth row at every corner (trim
        bench).
@@ -58,7 +58,7 @@ DR-11 from a second reading of the plan against the specification.
      - The common-mode capacitance of a node doubles from code 0 to code 63,
        and the sense resistors put a pole near 5 to 7 MHz, so a loop with
        60 degrees at code 23 keeps about 50 degrees at code 0.
-     - A 136 fF MIM capacitor across each 1 Mohm sense resistor; the cmfb
+     - A 136 fF MIM capacitor across each 1.5 Mohm sense resistor; the cmfb
        bench runs at codes 0 and 63 and prints one margin for each loop and
        code.
      - cmfb_phase_margin row (cmfb bench).
@@ -93,7 +93,8 @@ DR-11 from a second reading of the plan against the specification.
        node's common mode by about -0.33 V.
      - A diode-connected pull-down on each bottom plate; the codestep bench
        measures the settling after a code step at ss_cold.
-     - codestep bench at ss_cold (figures in the README); startup row.
+     - codestep bench at ss_cold (230 mV step, settled in 0.31 us, in the
+       README); startup row.
    * - DR-10
      - high
      - Supply rejection is judged on the schematic, where the two outputs are
@@ -110,7 +111,8 @@ DR-11 from a second reading of the plan against the specification.
        although the locked corners pass.
      - Shorter PMOS mirrors (less lag, so less lead), longer PMOS output
        cascodes (half the output conductance), and a lead split between a
-       wide switch and a poly resistor. The first cut read 1.05 MHz at the
-       slow-hot crossing; the design now reads about 0.92 MHz there.
+       wide switch and a poly resistor, and 1.5 Mohm sense resistors. The
+       first cut read 1.05 MHz at the slow-hot crossing; the design now reads
+       0.98 MHz there.
      - Project rows bandwidth_slow_hot and bandwidth_fast_cold (crossing
        bench at ss_cold with 85 C, and at ff_hot with -40 C).

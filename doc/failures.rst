@@ -33,18 +33,37 @@ Trimmed bandwidth 1.05 MHz at the slow-hot crossing
 
 At ss with res and cap high, 1.71 V and 85 C, the first cut trimmed to about
 1.05 MHz of bandwidth and -3.9 dB (ac bench at codes 0 to 8), against the
-specification's 1.0 MHz. The locked corners passed. Two causes added up: the
-PMOS output cascodes (L = 0.35 um) lost most of their gain when hot, so the
-output conductance of a unit rose from 0.26 to 0.36 uS while its gm fell 13%,
-and the switch resistance of the bank, which set all of the lead, rose 51%.
-The fix has three parts. The PMOS mirrors went from L = 0.5 to 0.35 um, which
-cut the lag from 31 to 23 mrad at typical and so the lead that must cancel it.
-The output cascodes went to W = 3, L = 0.6 um, with VBPC re-sized to keep both
-the copy and the cascode saturated at 1.71 V, which halved the output
-conductance. The lead is now split between a wide switch (W = 0.84 um a unit,
-L = 0.15 um) and a 3 kohm res_high_po in series with every unit branch, which
-varies less over process and temperature than the switch. The crossing now
-trims to about 0.92 MHz.
+specification's 1.0 MHz, while the locked corners passed. Two causes added
+up. The PMOS output cascodes (W = 2, L = 0.35 um) lost most of their gain when
+hot, so the output conductance of a unit rose from 0.26 to 0.36 uS while its
+gm fell 13%. The switch resistance of the bank, which set all of the lead,
+rose 51% there. The fix has four parts:
+
+- PMOS mirrors at L = 0.35 um in place of 0.5 um, which cut the lag at
+  typical from 31 to 23 mrad and so the lead that must cancel it.
+- PMOS output cascodes at L = 0.5 um, with VBPC re-sized so that both the
+  copy and the cascode stay saturated at 1.71 V.
+- A lead split between a wide switch (W = 1.26 um for a unit branch,
+  L = 0.15 um, about 0.8 kohm) and a res_high_po of about 1.9 kohm in series
+  with it, which varies less over process and temperature than the switch.
+- CMFB sense resistors of 1.5 Mohm in place of 1 Mohm, which takes 0.3 uS of
+  loss off every node.
+
+The crossing now trims to 0.98 MHz (bandwidth bench at ss_cold taken to
+85 C, in the sign-off run), and the project row bandwidth_slow_hot holds it
+there. The margin is small, and the crossing stays the corner to watch.
+
+Common mode and centre off with unmatched cascodes
+--------------------------------------------------
+
+When the first output cascode was lengthened, the cascode of the second copy
+was left at its old size. The two PMOS copies then ran at different drain
+voltages, and with L = 0.35 um their currents differ by several percent. At
+typical the outputs sat 86 mV under VCM, and over 20 mismatch samples the
+centre at code 23 spread from 10.1 to 12.4 MHz, with the CMFB out of range
+in six samples (psrr bench). Both cascodes now have the same size, and in the
+sign-off run the centre over the same 20 samples lies between 10.1 and
+10.9 MHz.
 
 PMOS cascode out of saturation at 1.71 V
 ----------------------------------------
@@ -54,6 +73,28 @@ read the PMOS cascode margin at -91 mV with one VBPC sizing and the PMOS copy
 at -45 mV at ff_hot with another, because the cascode's gate-source voltage
 tracks the corners differently from the VBPC diode. VCM was lowered by 70 mV
 (the replica's source offset went from 0.30 to 0.26 V, which leaves the source
-mirrors about 115 mV above saturation at every corner), and the VBPC diode is
-W = 1, L = 1.5 um, which leaves at least 90 mV on both devices at every corner
-and crossing.
+mirrors at least 115 mV above saturation at every corner), and the VBPC diode
+is now W = 1.25, L = 1.5 um.
+
+Supply rejection 29.9 dB in one mismatch sample
+-----------------------------------------------
+
+The psrr bench read 29.9 dB in the worst of its 20 samples at tt, against the
+specification's 30 dB. VBPC, the gate of every PMOS cascode, was held by a
+diode alone and so did not follow VDD at 10.7 MHz, and VCM carried about
+0.2 V/V of the ripple into every common-mode loop. A 1 pF MIM from VBPC to
+VDD and a 1.8 pF MIM from VCM to VSS raised the worst sample to 32.9 dB
+(psrr bench). After the later changes to the CMFB the sign-off run reads
+31.4 dB in its worst sample.
+
+Larger correction share made slow-hot worse
+-------------------------------------------
+
+The common mode at ss_cold sat 44 mV under VCM (tone bench), close to the
+startup row's 50 mV, because the CMFB loop has only about 25 dB of DC gain.
+Doubling the correction devices and the balance sinks (0.4 ib a side) halved
+that error, but the extra current through the PMOS cascodes took their
+margin at 1.71 V and 85 C and widened the bandwidth there to 1.1 MHz. The
+share went back to 0.2 ib, and the balance sinks were made 23% weaker
+(L = 1.3 um) so that the CMFB works about its balance point. The static
+common-mode error is now within 26 mV of VCM at every corner and crossing.

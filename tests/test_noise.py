@@ -7,20 +7,12 @@ from begif import noise, trim
 from begif.measure import Passband
 from begif.ngspice import Table
 
-FIXTURE = ".param code=23\n.param b0={code-2*floor(code/2)}\nxdut vdd 0 inp inn outp outn begif_filter\n"
 BOLTZMANN = 1.380649e-23
 
 
 @pytest.fixture
-def bench(tmp_path):
-    for name in (*trim.CELLS, trim.FIXTURE):
-        path = tmp_path / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(FIXTURE if name == trim.FIXTURE else f"* {name}\n")
-    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
-    (tmp_path / "netlist.spice").write_text("* leaves\n")
-    setup = trim.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
-    return noise.NoiseBench(setup)
+def bench(project):
+    return noise.NoiseBench(project)
 
 
 def noise_grid():

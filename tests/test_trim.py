@@ -3,19 +3,9 @@ import pytest
 from begif import trim
 from begif.measure import Intermod
 
-FIXTURE = ".param code=23\n.param b0={code-2*floor(code/2)}\nxdut vdd 0 inp inn outp outn begif_filter\n"
-
-
 @pytest.fixture
-def bench(tmp_path):
-    for name in (*trim.CELLS, trim.FIXTURE):
-        path = tmp_path / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(FIXTURE if name == trim.FIXTURE else f"* {name}\n")
-    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
-    (tmp_path / "netlist.spice").write_text("* leaves\n")
-    setup = trim.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
-    return trim.TransistorBench(setup)
+def bench(project):
+    return trim.TransistorBench(project)
 
 
 def test_deck_replaces_default_code(bench):
@@ -40,7 +30,8 @@ def test_deck_rejects_bad_code(bench, code):
 
 
 def test_fixture_without_default_code_raises(bench):
-    (bench.setup.root / trim.FIXTURE).write_text(FIXTURE.replace("code=23", "code=20"))
+    fixture = bench.setup.root / trim.FIXTURE
+    fixture.write_text(fixture.read_text().replace("code=23", "code=20"))
     with pytest.raises(ValueError, match="code=23"):
         trim.TransistorBench(bench.setup)
 

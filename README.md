@@ -1,0 +1,148 @@
+# BegIF Trimmed Bandpass
+
+BegIF Trimmed Bandpass is a hard macro for an FM radio SoC on SKY130: a fully
+differential fourth-order gm-C bandpass filter at 10.7 MHz with a -3 dB
+bandwidth near 0.86 MHz and 0 dB of gain at the centre. Two synchronously
+tuned biquads of Q = 8 are cascaded. The digital baseband trims the centre at
+power-up with a 6-bit capacitor code that all four integrating nodes share.
+The circuits are hand-written SPICE on the kit's 1.8 V devices, and every
+figure below comes from transistor-level simulation of the schematic in
+ngspice. No block is drawn yet.
+
+## Block diagram
+
+```
+               biquad xbq1                           biquad xbq2
+          +-------------------------+          +-------------------------+
+ INP  --->| Gin --> A <--- Gfb <-- B |--- mp -->| Gin --> A <--- Gfb <-- B |---> OUTP
+ INN  --->|     Gq on A   A --> Gfw  |--- mn -->|     Gq on A   A --> Gfw  |---> OUTN
+          +-------------------------+          +-------------------------+
+ TRIM5..0 ----> capacitor bank on every node A and B (4 nodes, both sides)
+ IREF --------> bias: VBN, VBNC, VBPC, and VCM to the driving stage
+```
+
+Each integrating node is one `integrator`: eight unit transconductors in
+parallel (Gfb on node A, Gfw on node B), its own common-mode feedback
+amplifier and a trim bank. Gin and Gq are one unit each. The unit
+transconductor is a degenerated nfet_01v8_lvt pair whose sources are fed by
+their own NMOS current mirrors, with pfet_01v8_lvt diode loads and a double
+current copy: each branch current is copied into its own output and, through a
+second copy and an NMOS mirror, out of the opposite output, so the outputs
+carry +-2i with their DC balanced. Both output copies are cascoded, and PMOS
+devices under the cascodes take the common-mode correction. Gm is set by the
+number of units.
+
+| Cell | File | Contents |
+|---|---|---|
+| ota | cells/ota.spice | unit transconductor, 15 uS and about 35 uA at tt |
+| cmfb | cells/cmfb.spice | 1.5 Mohm res_high_po sense divider bypassed by MIM, nfet_01v8_lvt error pair, diode that mirrors into the correction devices |
+| capbank | cells/capbank.spice | fixed branch and six binary cap_mim_m3_1 branches a side, each with a series poly resistor and an nfet_01v8 switch to VSS, diode pull-downs on the bottom plates |
+| bias | cells/bias.spice | VBN, VBNC, VBPC and VCM from IREF |
+| integrator | cells/integrator.spice | 8 ota units, cmfb and capbank of one node |
+| biquad | cells/biquad.spice | two integrators, Gin and Gq |
+| begif_filter | cells/begif_filter.spice | bias and two biquads |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V, fed from the baseband supply |
+| INP, INN | input | differential input, DC-coupled at VCM |
+| OUTP, OUTN | output | differential output at VCM; rated for the input of one unit transconductor and 50 fF a side |
+| TRIM5 to TRIM0 | input | static CMOS trim code; code 0 gives the highest centre frequency, code 23 centres a typical die |
+| IREF | input | 10 uA reference current sunk into the macro |
+| VCM | output | common-mode reference for the stage that drives INP and INN |
+
+## Results
+
+Every figure is from the schematic (transistor level, no layout extracted) in
+the whole sign-off run `signoff run signoff/begif.toml` of this revision, at
+the locked corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res and cap
+high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). Where a row holds at
+every corner the worst corner is given.
+
+| Row | Specification's limit | Result | Bench, corner |
+|---|---|---|---|
+| Centre frequency after trim | 10.5395 to 10.8605 MHz | 10.645 to 10.700 MHz | trim, all three |
+| -3 dB bandwidth after trim | 0.7 to 1.0 MHz | 0.777 to 0.918 MHz | trim, all three |
+| IM3, 10.6 and 10.8 MHz at 100 mVpp each | at most -32 dBc | -41.5 dBc | trim, ff_hot |
+| Gain after trim (function) | -4 to 4 dB | -1.83 to 1.53 dB | trim, all three |
+| CMFB phase margin, 4 loops at codes 0 and 63 | at least 50 deg | 88.0 deg | cmfb, ss_cold |
+| Supply rejection, worst of 20 mismatch samples | at least 30 dB | 31.4 dB | psrr, tt sample 18 |
+| Supply current | at most 2.0 mA | 1.375 mA | tone, tt |
+| Gain at 10.7 MHz from power-up, code 23 (function_typical) | -3 to 3 dB | 0.14 dB | tone, tt |
+| Common mode 10 us after the supply ramp (startup) | at most 50 mV | 25.9 mV | tone, ff_hot |
+| Trim range up, code 23 to 0 | at least 30% | 41.3% | range, ff_hot |
+| Trim range down, code 23 to 63 | at least 30% | 33.9% | range, ff_hot |
+| Bandwidth after trim, slow and hot crossing (project row) | 0.7 to 1.0 MHz | 0.980 MHz | bandwidth, ss_cold at 85 C |
+| Bandwidth after trim, fast and cold crossing (project row) | 0.7 to 1.0 MHz | 0.799 MHz | bandwidth, ff_hot at -40 C |
+| Input-referred noise, 9.7 to 11.7 MHz, a .noise estimate (stretch) | at most 300 uVrms | 1235 uVrms, missed | noise, tt at 85 C |
+| Model agreement, trim yield, attenuation | | not built | see signoff/pending |
+
+The trim bench searched code 23 at tt (untrimmed centre 10.648 MHz), code 6
+at ss_cold (8.246 MHz untrimmed) and code 43 at ff_hot (13.459 MHz untrimmed),
+each by six two-tone transients on transistors.
+
+The block benches below were run once at each corner with `signoff sim` (make
+blocks). ota_op holds the outputs of one unit at VCM with its CMFB balanced and
+prints how far each device sits above its saturation voltage; ota_ac prints
+the unit's transconductance, its phase lag at 10.7 MHz and its output
+conductance.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VCM (V) | 0.987 | 1.007 | 0.960 |
+| Margin of the pair (mV) | 880 | 667 | 1086 |
+| Margin of the source mirrors (mV) | 124 | 120 | 123 |
+| Margin of the PMOS copy (mV) | 102 | 118 | 69 |
+| Margin of the PMOS cascode (mV) | 272 | 283 | 280 |
+| Margin of the NMOS copy (mV) | 153 | 134 | 156 |
+| Margin of the NMOS cascode (mV) | 568 | 677 | 475 |
+| Margin of the correction device (mV) | 71 | 99 | 29 |
+| Unit transconductance (uS) | 15.2 | 13.2 | 17.0 |
+| Phase lag at 10.7 MHz (mrad) | 25.5 | 19.9 | 29.4 |
+| Output conductance at 10.7 MHz (uS) | 0.17 | 0.14 | 0.21 |
+
+## Trim
+
+The baseband runs a successive approximation from the MSB, one comparison a
+bit. At each trial code it applies two tones at 10.2 and 11.2 MHz and keeps the
+trial bit when A(11.2 MHz) >= k A(10.2 MHz), with k = -1.98 dB. The result is
+the largest code whose centre lies at or above 10.7 MHz less 0.85%, so the
+trimmed error lies between -0.85% and about +0.9%. `begif/search.py` holds
+the search that both the trim bench and a later model drive.
+
+A bit that turns on grounds a bottom plate that rests above ground on its
+diode pull-down, so every node's common mode steps down and the CMFB pulls it
+back. At ss_cold a step from code 0 to 32, 10 us after power-up, moves the
+common mode by 230 mV and settles within 10 mV of its level before the step in
+0.31 us (codestep bench, schematic). The baseband should wait at least 1 us
+after changing the code before it compares the two tones.
+
+## Running it
+
+Two commands on a fresh machine, from the project's root:
+
+```
+make sim     # the whole filter at typical: power-up tone run and AC response (doc/ac_response.png)
+make test    # the unit tests, then the whole sign-off run
+```
+
+`make blocks` runs the block benches at every corner and `make crossings` the
+shortest benches at the crossings of the specification's ranges (slow and hot
+at 1.71 V, fast and cold at 1.89 V, and the passive corners against the
+transistor ones); neither is part of CI.
+
+The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with
+numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`, which
+runs every bench at the corners of `signoff/begif.limits.toml` and holds each
+figure to the specification. Only a run whose last line reads SIGNOFF PASS is
+signed off. While items stand in `signoff/pending` the run ends in SIGNOFF
+OPEN, and the macro is not released.
+
+## Open items
+
+`signoff/pending` lists every figure that is not met yet and every part that
+is not built yet; CI prints it. The design review of the plan, with the bench
+that covers each finding, is in `doc/design_review.rst`, and the failures met
+while designing are in `doc/failures.rst`.
