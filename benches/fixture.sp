@@ -21,7 +21,7 @@
 .param s1={floor(code2/2)-2*floor(code2/4)}
 .param s0={code2-2*floor(code2/2)}
 
-* supply from the baseband through its lead
+* supply from the baseband through its wiring
 rbb bb bbl 1
 lbb bbl vdd 3n
 

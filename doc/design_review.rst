@@ -41,7 +41,7 @@ DR-11 from a second reading of the plan against the specification.
      - Excess phase of about 0.04 rad per transconductor raises Q to about 16,
        and with 1 um mirrors the biquad oscillates.
      - PMOS mirrors at L = 0.35 um, phase lag measured by the ota_ac bench at
-       every corner (19 to 29 mrad), and a series lead in every capacitor
+       every corner (19 to 29 mrad), and a series phase lead in every capacitor
        branch (switch plus poly resistor, tau_z about 0.14 ns) sized so that
        the trimmed bandwidth is near 0.86 MHz.
      - ota_ac bench at every corner; bandwidth row at every corner (trim
@@ -107,10 +107,10 @@ DR-11 from a second reading of the plan against the specification.
    * - DR-11
      - high
      - The switch resistance of the capacitor bank rises at slow, hot and
-       1.71 V, so its lead widens the trimmed bandwidth past 1.0 MHz there,
+       1.71 V, so its phase lead widens the trimmed bandwidth past 1.0 MHz there,
        although the locked corners pass.
-     - Shorter PMOS mirrors (less lag, so less lead), longer PMOS output
-       cascodes (half the output conductance), and a lead split between a
+     - Shorter PMOS mirrors (less lag, so less phase lead), longer PMOS output
+       cascodes (half the output conductance), and a phase lead split between a
        wide switch and a poly resistor, and 1.5 Mohm sense resistors. The
        first cut read 1.05 MHz at the slow-hot crossing; the design now reads
        0.98 MHz there.

@@ -18,13 +18,13 @@ low-voltage cascode mirror, so both copies see the same drain voltages and the
 output DC balances. The correction devices were then widened from 0.5 to
 0.57 um so that the CMFB sits at its balance point at typical.
 
-Lead too strong, Q low
-----------------------
+Phase lead too strong, Q low
+----------------------------
 
 With the bank switches at L = 0.8 um the series time constant of every
 branch was about 0.4 ns, and the first biquad read Q = 6.7 and -1.8 dB at the
-centre (ac bench, tt). The lead was sized from the plan's lag estimate, which
-was larger than the lag that the ota_ac bench measured. The lead was cut in
+centre (ac bench, tt). The phase lead was sized from an estimate of the lag that
+was larger than the lag that the ota_ac bench measured. It was cut in
 steps while reading the biquad's bandwidth and gain, and is now set against
 the measured lag at every corner.
 
@@ -36,14 +36,14 @@ At ss with res and cap high, 1.71 V and 85 C, the first cut trimmed to about
 specification's 1.0 MHz, while the locked corners passed. Two causes added
 up. The PMOS output cascodes (W = 2, L = 0.35 um) lost most of their gain when
 hot, so the output conductance of a unit rose from 0.26 to 0.36 uS while its
-gm fell 13%. The switch resistance of the bank, which set all of the lead,
+gm fell 13%. The switch resistance of the bank, which set all of the phase lead,
 rose 51% there. The fix has four parts:
 
 - PMOS mirrors at L = 0.35 um in place of 0.5 um, which cut the lag at
-  typical from 31 to 23 mrad and so the lead that must cancel it.
+  typical from 31 to 23 mrad and so the phase lead that must cancel it.
 - PMOS output cascodes at L = 0.5 um, with VBPC re-sized so that both the
   copy and the cascode stay saturated at 1.71 V.
-- A lead split between a wide switch (W = 1.26 um for a unit branch,
+- A phase lead split between a wide switch (W = 1.26 um for a unit branch,
   L = 0.15 um, about 0.8 kohm) and a res_high_po of about 1.9 kohm in series
   with it, which varies less over process and temperature than the switch.
 - CMFB sense resistors of 1.5 Mohm in place of 1 Mohm, which takes 0.3 uS of
