@@ -139,7 +139,8 @@ at 1.71 V, fast and cold at 1.89 V, and the passive corners against the
 transistor ones); neither is part of CI.
 
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with
-numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`, which
+numpy, scipy, pytest and matplotlib (`.ci/run` installs the Python packages
+and make), and the sign-off command `signoff`, which
 runs every bench at the corners of `signoff/begif.limits.toml` and holds each
 figure to the specification. Only a run whose last line reads SIGNOFF PASS is
 signed off. While items stand in `signoff/pending` the run ends in SIGNOFF
