@@ -1,7 +1,8 @@
 * bias from the 10 uA reference
 .subckt bias vdd vss iref vbn vbnc vbpc vcm
 
-* reference diode, 10 uA gives 6.7 uA in each w=2 l=1 source mirror
+* reference diode, 10 uA gives 6.7 uA in each w=2 l=1 source mirror;
+* its gate is filtered
 xn0 iref vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xr0 iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=20
 xc0 vbn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -6,7 +6,8 @@ xcfp p bfp sky130_fd_pr__cap_mim_m3_1 w=30 l=35.09
 xrfp bfp rfp vss sky130_fd_pr__res_high_po w=15 l=1
 xsfp rfp vdd vss vss sky130_fd_pr__nfet_01v8 w=53.9 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
 
-* side p, binary branches
+* side p, binary branches; poly and switch in series give every branch
+* the same tau_z, near 0.14 ns, and the poly varies less over corners
 xc0p p b0p sky130_fd_pr__cap_mim_m3_1 w=4.835 l=4.835
 xr0p b0p r0p vss sky130_fd_pr__res_high_po w=0.35 l=1
 xs0p r0p trim0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
