@@ -8,7 +8,7 @@ import numpy as np
 
 from begif import measure
 from begif.ngspice import SimulationError, run, vector
-from begif.trim import DEFAULT_CODE, FIXTURE, Setup
+from begif.trim import Setup, TransistorBench
 
 INTEGRATOR = "cells/integrator.spice"
 BIQUAD = "cells/biquad.spice"
@@ -236,27 +236,18 @@ def _read(path):
 
 # decks
 
+class LoopBench(TransistorBench):
+    name = "begif cmfb loop"
+
+    # the broken copy of begif_filter stands in for the product's
+    parents = (INTEGRATOR, BIQUAD)
+
+
 def deck(setup, loop, code):
-    if not (isinstance(code, int) and 0 <= code < 64):
-        raise ValueError(f"code {code!r} is not a 6-bit integer")
-    fixture = _read(setup.root / FIXTURE)
-    found = len(DEFAULT_CODE.findall(fixture))
-    if found != 1:
-        raise ValueError(f"{FIXTURE} has {found} '.param code=23' lines, expected one")
-    includes = [setup.header, setup.netlist, setup.root / INTEGRATOR, setup.root / BIQUAD]
     return "\n".join([
-        f"begif cmfb loop, {loop.label} at code {code}",
-        *(f'.include "{path}"' for path in includes),
-        "",
+        *LoopBench(setup).netlist(loop.label, code, "vsp sp vcm dc 0\nvsn sn vcm dc 0"),
         f"* copies with the loop of {loop.label} broken",
         loop.subckts,
-        "",
-        f"* {FIXTURE} at code {code}",
-        DEFAULT_CODE.sub(f".param code={code}", fixture).rstrip(),
-        "",
-        "vbb bb 0 {vdd}",
-        "vsp sp vcm dc 0",
-        "vsn sn vcm dc 0",
         "",
         ".control",
         "set num_threads=1",

@@ -74,13 +74,14 @@ AC_INPUT = "vsp sp vcm dc 0 ac 0.5\nvsn sn vcm dc 0 ac 0.5 180"
 
 class TransistorBench:
     name = "begif trim"
+    parents = CELLS
 
     def __init__(self, setup, max_step="2n"):
         self.setup = setup
         self.max_step = max_step
         self.compares = 0
 
-        paths = [setup.root / cell for cell in CELLS] + [setup.root / FIXTURE]
+        paths = [setup.root / cell for cell in self.parents] + [setup.root / FIXTURE]
         for path in paths:
             if not path.is_file():
                 raise ValueError(f"missing {path}")

@@ -24,11 +24,9 @@ xdut2 vcm vcm outp2 outn2 vcmfb vbn vbnc vbpc vdd 0 ota
 .control
 ac dec 50 100k 100meg
 let gm = (i(eop) - i(eon)) / 2
-let gmre = real(gm)
 let gmabs = mag(gm)
 let gmph = cph(gm)
 meas ac gm1 find gmabs at=1meg
-meas ac gmre1 find gmre at=1meg
 meas ac ph0 find gmph at=10.7meg
 let yout = (i(eop2) - i(eon2)) / 2
 let gout = -real(yout)
