@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ota capbank cmfb integrator
 
-.PHONY: sim test pytest signoff blocks crossings layout layout-plot
+.PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift
 
 # whole filter at typical: power-up tone run and the ac response
 sim: layout
@@ -48,3 +48,15 @@ crossings:
 # picture of the drawn integrator for the README and the datasheet
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/integrator.gds doc/integrator_layout.png
+
+# datasheet plots: trim and model from the last whole sign-off run (make signoff),
+# and the transistors' centre against code from the codes bench at every corner
+datasheet-plots: layout
+	$(SIM) codes
+	python3 -m begif.plot build/signoff/begif/spec build/signoff/begif.sim.codes/spec doc
+
+# a trim at 27 C read at -40 and 85 C, on the model and the transistors
+drift: layout
+	for corner in tt_cold tt_hot; do \
+	  signoff sim benches/drift.toml model codes --corner $$corner --out build/drift/$$corner || exit 1; \
+	done

@@ -13,6 +13,7 @@ TONE_INPUT_PEAK = 0.05
 TONE_START = 6e-6
 TONE_STOP = 16e-6
 RANGE_CODES = (0, 23, 63)
+SWEEP_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 PSRR_HZ = 10.7e6
 PSRR_START = 5e6
 PSRR_STOP = 22e6
@@ -53,6 +54,11 @@ def range_(folder):
     lines.append(("up_pct", 100 * (f0[0] / f0[23] - 1)))
     lines.append(("down_pct", 100 * (1 - f0[63] / f0[23])))
     return lines
+
+
+def codes(folder):
+    return [(f"f0_code{code}_mhz", centre(folder / f"codes_{code}.txt") / 1e6)
+            for code in SWEEP_CODES]
 
 
 def _sweep(path, frequency):
@@ -118,7 +124,7 @@ def ac(folder):
     return plot.ac(folder, title)
 
 
-KINDS = {"tone": tone, "range": range_, "psrr": psrr, "ac": ac}
+KINDS = {"tone": tone, "range": range_, "codes": codes, "psrr": psrr, "ac": ac}
 
 
 def main(argv=None):

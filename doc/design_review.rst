@@ -78,8 +78,10 @@ was drawn.
        a die trimmed at 27 C leaves the centre row after a few kelvin.
      - The datasheet states the drift and when to trim again; the model
        records a trim at 27 C read at -40 and 85 C.
-     - Not built yet: the model record and the datasheet are listed in
-       signoff/pending (model, datasheet).
+     - make drift (model bench at tt at -40 and 85 C). The drift is far
+       smaller than the case assumed and falls on both sides of 27 C: a die
+       trimmed at 27 C to code 24 reads -1.8% at -40 C and -1.4% at 85 C
+       on the model. The datasheet gives when to trim again.
    * - DR-8
      - medium
      - Attenuation and noise taken at code 23 at other corners read the
@@ -87,7 +89,8 @@ was drawn.
      - The noise bench searches the code by AC amplitudes at its own corner
        and temperature before .noise; attenuation is taken at the code that
        the model search returns.
-     - noise row (noise bench). Attenuation comes with the model (pending).
+     - noise row (noise bench); attenuation row (model bench, at the code
+       of the model's own search at each corner).
    * - DR-9
      - low
      - A branch that is off during the supply ramp keeps its bottom plate near

@@ -213,3 +213,30 @@ device type fast and the other slow, the PMOS copies and the NMOS mirror of
 each unit no longer balance, and the CMFB loop of about 25 dB DC gain leaves
 a few per cent of that imbalance. The cure is more DC gain in the CMFB, which
 changes the drawn amplifier, so the case stays in signoff/pending.
+
+Bank step at the major carry
+----------------------------
+
+The model bench at tt measured the bank bits at 0.86, 1.89, 3.87, 7.88,
+16.05 and 32 units, so the step from code 15 to code 16 is 1.55 units and
+moves the centre by about 2.1%, wider than the 1.5% that the search leaves
+above its decision point. The small branches lose a larger share of their
+capacitance to the parasitic of their bottom plate, which is mostly the gate
+of the diode pull-down (W = 0.42, L = 2 um) and is the same in every branch.
+About a typical die this costs little (hit_pct 99.0%), but 6 of the 12 misses
+of the global spread sit at code 15. A pull-down of L = 0.5 um has a quarter
+of the gate area, which by estimate (not simulated) cuts the step to about
+1.2 units. It is a redraw of the bank, and the yield rows are met, so the
+bank stays as drawn.
+
+IM3 of the model optimistic at ss_cold
+--------------------------------------
+
+The model takes distortion from the DC gm curve of one unit and the internal
+amplitudes of each biquad. It reads -42.6, -43.0 and -43.7 dBc at tt, ss_cold
+and ff_hot, against -38.9, -36.4 and -43.1 dBc from the two-tone transient on
+transistors. The curve is taken with the outputs held at VCM and at DC, so it
+leaves out the distortion of the output swing and of the units' internal
+poles, which grow as the devices slow. The IM3 row stays judged on the
+transistors, and the model's figure is printed as im3_model_dbc for
+reference.

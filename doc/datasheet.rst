@@ -1,0 +1,457 @@
+BegIF Trimmed Bandpass
+======================
+
+BegIF Trimmed Bandpass is a fully differential fourth-order gm-C bandpass
+filter for the 10.7 MHz IF of an FM receiver, delivered as a hard macro on
+SKY130 with the 1.8 V devices. Two synchronously tuned biquads of Q = 8 are
+cascaded, which gives a -3 dB bandwidth near 0.86 MHz and 0 dB of gain at the
+centre. Process, supply and temperature move the centre by up to 30%, so the
+digital baseband trims it at power-up with a 6-bit capacitor code shared by
+all four integrating nodes. The macro needs a 10 uA reference current and
+draws about 1.3 mA from the supply.
+
+Block diagram
+-------------
+
+::
+
+                 biquad 1                                 biquad 2
+          +--------------------------+          +--------------------------+
+   INP -->| Gin -> A <-- 8 units <- B |-- mp -->| Gin -> A <-- 8 units <- B |--> OUTP
+   INN -->| Gq on A    A -> 8 units -> B |-- mn -->| Gq on A    A -> 8 units -> B |--> OUTN
+          +--------------------------+          +--------------------------+
+   TRIM5..TRIM0 --> 6-bit capacitor bank on every integrating node (A and B)
+   IREF ----------> bias: VBN, VBNC, VBPC, and VCM for the driving stage
+
+Every integrating node is one integrator: eight unit transconductors in
+parallel, a common-mode feedback amplifier that senses the node through
+1.3 Mohm poly resistors, and a trim bank. The input (Gin) and damping (Gq)
+transconductors of each biquad are one unit each, and a 285 kohm poly
+resistor across node A adds damping for the excess phase of the units. The
+unit transconductor is a degenerated pair whose sources are fed by their own
+current mirrors, with a double current copy so that the two outputs carry
+equal and opposite currents.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V
+   * - INP, INN
+     - input
+     - differential input, DC-coupled at VCM, driven through at most 500 ohm
+       a side
+   * - OUTP, OUTN
+     - output
+     - differential output at VCM, rated for one unit transconductor input and
+       50 fF a side
+   * - TRIM5 to TRIM0
+     - input
+     - static CMOS trim code, TRIM5 the MSB; a higher code adds capacitance
+       and lowers the centre
+   * - IREF
+     - input
+     - 10 uA reference current sunk into the macro
+   * - VCM
+     - output
+     - common-mode reference for the stage that drives INP and INN
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply voltage
+     - 1.71 V
+     - 1.80 V
+     - 1.89 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Reference current
+     -
+     - 10 uA
+     -
+   * - Tone amplitude at the input, each of two tones
+     -
+     -
+     - 100 mVpp differential
+
+Electrical characteristics
+--------------------------
+
+Figures marked extracted come from ngspice runs of the whole filter in which
+all four integrators are the netlist extracted from the drawn integrator
+(capacitance only), and the bias cell, the Gin and Gq units and the wiring of
+the biquads are schematic with estimated wire loads. Figures marked model come
+from the Python model described below. Noise figures are estimates from
+ngspice .noise, which has no noise of large-signal or clocked operation.
+Unless stated otherwise, the corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C,
+resistors and capacitors low), and a range gives the least and greatest
+value over the three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 14 22
+
+   * - Parameter
+     - Specification's limit
+     - Value
+     - Source
+     - Bench, corner
+   * - Centre frequency after trim (geometric mean of the -3 dB edges)
+     - 10.5395 to 10.8605 MHz
+     - 10.662 to 10.702 MHz
+     - extracted
+     - trim, all three
+   * - -3 dB bandwidth after trim
+     - 0.7 to 1.0 MHz
+     - 0.815 to 0.933 MHz
+     - extracted
+     - trim, all three
+   * - Gain after trim, 10.6 and 10.8 MHz tones
+     - -4 to 4 dB
+     - -1.01 to 1.00 dB
+     - extracted
+     - trim, all three
+   * - Gain at 10.7 MHz from power-up at code 23
+     - -3 to 3 dB
+     - -0.01 dB
+     - extracted
+     - tone, tt
+   * - IM3, tones at 10.6 and 10.8 MHz, 100 mVpp each
+     - at most -32 dBc
+     - -43.1 to -36.4 dBc
+     - extracted
+     - trim, all three
+   * - Attenuation at 12.7 MHz below the centre, after trim
+     - at least 18 dB (stretch)
+     - 17.4 to 19.6 dB, missed at ss_cold
+     - model
+     - model, all three
+   * - Input-referred noise, 9.7 to 11.7 MHz, at 85 C
+     - at most 300 uVrms (stretch)
+     - 1227 uVrms, missed
+     - extracted, .noise estimate
+     - noise, tt at 85 C
+   * - Supply rejection of 10.7 MHz ripple through 1 ohm and 3 nH, worst of
+       20 mismatch samples
+     - at least 30 dB
+     - 23.9 dB, missed
+     - extracted
+     - psrr, tt
+   * - Output offset over 20 mismatch samples
+     -
+     - 58.1 mV worst, 19.1 mV rms
+     - extracted
+     - psrr, tt
+   * - Supply current
+     - at most 2.0 mA
+     - 1.289 mA
+     - extracted
+     - tone, tt
+   * - Phase margin of each CMFB loop, codes 0 and 63
+     - at least 50 deg
+     - 86.4 to 89.6 deg
+     - extracted
+     - cmfb, all three
+   * - Common mode 10 us after the supply ramp, from VCM
+     - at most 50 mV
+     - 10.0 to 25.6 mV
+     - extracted
+     - tone, all three
+   * - Trim range, centre rise from code 23 to code 0
+     - at least 30%
+     - 46.0 to 49.5%
+     - extracted
+     - range, all three
+   * - Trim range, centre fall from code 23 to code 63
+     - at least 30%
+     - 35.7 to 36.7%
+     - extracted
+     - range, all three
+   * - Bandwidth after trim, ss at 1.71 V and 85 C, resistors and capacitors
+       high
+     - 0.7 to 1.0 MHz
+     - 0.977 MHz
+     - extracted
+     - bandwidth
+   * - Bandwidth after trim, ff at 1.89 V and -40 C, resistors and
+       capacitors low
+     - 0.7 to 1.0 MHz
+     - 0.829 MHz
+     - extracted
+     - bandwidth
+   * - Centre frequency at code 23, model against transistors
+     - within 1%
+     - 0.03 to 0.20%
+     - model
+     - model, all three
+   * - Share of 1000 model dies a corner whose searched code meets the
+       centre-frequency row
+     - at least 95%
+     - 99.0 to 99.4%
+     - model
+     - model, all three
+
+The transistor figures are those of the sign-off run of `signoff run
+signoff/begif.toml` in a clean-clone CI run, and the model figures are those
+of its model bench. Supply rejection, the noise and the attenuation at
+ss_cold are missed, and the first stands open in signoff/pending.
+
+Centre frequency and trim
+-------------------------
+
+.. image:: trimmed_response.png
+   :alt: response after trim at the three corners
+
+The response above is the AC run of the trim bench at the searched code of
+each corner (codes 24 at tt, 6 at ss_cold and 44 at ff_hot), on the extracted
+integrator.
+
+.. image:: centre_code.png
+   :alt: centre frequency against trim code, model and transistors
+
+The lines are the model's centre at every code, and the points are the
+transistors' at every eighth code (codes bench, whole filter AC on the
+extracted integrator, `make datasheet-plots`). The grey band is the
+centre-frequency row. The bank's small bits carry the fixed parasitic of
+their switch and bottom-plate pull-down, so bit 0 adds 0.86 of a unit and
+the step from code 15 to code 16 is 1.55 units, against 1 for the other
+codes. The same holds at every major carry to a lesser degree.
+
+Trim procedure
+~~~~~~~~~~~~~~
+
+The baseband finds the code by successive approximation from the MSB, with one
+comparison a bit:
+
+1. Power the macro up and wait 10 us for the common mode to settle.
+2. For each bit from TRIM5 down to TRIM0, set the bit on top of the bits
+   kept so far, wait at least 1 us, and apply two tones at 10.2 and
+   11.2 MHz at the input, each 10 mVpp differential.
+3. Measure both output amplitudes over at least 5 us. Keep the bit when
+   A(11.2 MHz) is at least 0.796 A(10.2 MHz) (-1.98 dB), and clear it
+   otherwise.
+
+The result is the largest code whose centre lies at or above 10.609 MHz
+(10.7 MHz less 0.85%), so the trimmed centre lies between -0.85% and about
++1% of 10.7 MHz, wider at the major carries of the bank. The wait after a
+code change covers the common-mode step of the bank, which reaches 257 mV
+at ss_cold and settles within 10 mV in 0.31 us (codestep bench, code 0 to
+32). The search of the baseband is begif/search.py, which the trim bench
+drives on transistors and the model bench on model dies.
+
+Trim yield
+~~~~~~~~~~
+
+.. image:: trim_error.png
+   :alt: centre error after trim over the model dies
+
+The model bench generates 1000 dies at each corner from a fixed seed. A die
+moves the gm of each of the four integrators by its own normal draw of
+3.82%, twice the 1.91% spread of the centre over the 20 mismatch samples of
+the psrr bench, because the centre follows the mean gm of four integrators.
+Supply and temperature stay at the corner's values, since a die is trimmed
+and read at the same supply and temperature. Each comparison of the search is
+off by a uniform error of up to 0.1 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Share meeting the row
+     - Searched code, no mismatch
+     - Error at code 23, worst
+     - Error at code 23, spread
+     - Error after trim, worst
+     - Error after trim, spread
+   * - tt
+     - 99.0%
+     - 24
+     - +7.6%
+     - 2.0%
+     - -2.35%
+     - 0.48%
+   * - ss_cold
+     - 99.4%
+     - 6
+     - -29.3%
+     - 1.5%
+     - -2.60%
+     - 0.60%
+   * - ff_hot
+     - 99.4%
+     - 44
+     - +37.4%
+     - 2.6%
+     - -2.25%
+     - 0.40%
+
+Errors are against 10.7 MHz, and the spread is one standard deviation. Every
+miss lies below the row. The misses are dies whose two biquads are tuned
+apart by the mismatch, which tilts the response and moves the point at which
+the tone ratio crosses its threshold. The model bench lists each miss with
+its four gm draws, its code and its centre before and after trim.
+
+About tt, a second set of 1000 dies spreads every gm uniformly by 0.82 to
+1.14 and the capacitance by 0.885 to 1.115, a range of the centre that
+covers the three corners and the crossings, with the same mismatch. Of
+these, 98.8% meet the row. Half of the misses sit at code 15, where the step to code
+16 is wider than the row.
+
+Drift after trim
+~~~~~~~~~~~~~~~~
+
+A die trimmed at 27 C keeps its code when the temperature changes. At tt the
+search returns code 24, and the centre at that code reads as follows (model
+bench and codes bench at tt, taken to -40 and 85 C with `make drift`):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Temperature
+     - Model
+     - Transistors
+     - Change from 27 C, transistors
+   * - -40 C
+     - 10.485 MHz
+     - 10.482 MHz
+     - -1.68%
+   * - 27 C
+     - 10.673 MHz
+     - 10.661 MHz
+     -
+   * - 85 C
+     - 10.525 MHz
+     - 10.506 MHz
+     - -1.45%
+
+The centre peaks near room temperature and falls by about 0.025% per kelvin
+towards either end, so the drift is not monotonic and its sign depends on the
+temperature at the last trim. The trimmed centre lies within 0.6% of an edge
+of the centre-frequency row at worst, so the baseband should trim again when
+the die temperature has moved by more than 20 K since the last trim.
+
+Model
+-----
+
+The model holds the node equations of one biquad, differential and at every
+frequency,
+
+.. math::
+
+   Y_a V_a = K_{in} u + K_{ab} V_b, \qquad Y_b V_b = K_{ba} V_a,
+
+so that V_a / u = K_in Y_b / (Y_a Y_b - K_ab K_ba), and the filter is two
+such biquads in cascade. Y_a and Y_b are the admittances of the two
+integrating nodes, holding their capacitance, the output conductance of the
+units, the damping and the phase lead of the bank, and K_ab, K_ba and K_in
+are the complex transconductances into them, holding the lag of the units.
+A bank bit adds its own complex step to both admittances. Every parameter is
+taken from ngspice runs at the corner being judged, through the netlist that
+the sign-off run supplies:
+
+* Node A and node B of a biquad, each with the other node held at VCM: AC runs
+  with a current injected into the node at code 0 and at each single bit, and
+  with the held node or the input driven. These runs use the extracted
+  integrator with its loads as in the biquad.
+* .noise of each node at code 23, which gives the noise current of the node
+  from its noise voltage and its admittance.
+* A DC sweep of one unit's differential output current against its input,
+  fitted by an odd polynomial within 150 mV, whose third-order term gives the
+  distortion current of every unit from its own input phasors.
+
+.. list-table:: Model parameters at 10.7 MHz and code 23, differential
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Node A capacitance
+     - 1.757 pF
+     - 1.990 pF
+     - 1.544 pF
+   * - Node A conductance (damping, units, sense)
+     - 21.63 uS
+     - 19.36 uS
+     - 24.04 uS
+   * - Node B capacitance
+     - 1.736 pF
+     - 1.967 pF
+     - 1.526 pF
+   * - Node B conductance
+     - 2.62 uS
+     - 2.62 uS
+     - 2.84 uS
+   * - Integrator gm (eight units)
+     - 119.3 uS
+     - 100.1 uS
+     - 133.9 uS
+   * - Integrator lag
+     - 40.4 mrad
+     - 36.7 mrad
+     - 42.9 mrad
+   * - Input unit gm
+     - 15.20 uS
+     - 13.15 uS
+     - 17.01 uS
+   * - Bank bit 0 capacitance
+     - 21.7 fF
+     - 25.4 fF
+     - 18.2 fF
+   * - Bank bit 5 capacitance
+     - 804.6 fF
+     - 928.5 fF
+     - 692.2 fF
+   * - Bank bit 5 lead conductance
+     - 0.557 uS
+     - 0.786 uS
+     - 0.389 uS
+   * - Unit gm curve, g1
+     - 15.18 uS
+     - 13.16 uS
+     - 16.96 uS
+   * - Unit gm curve, g3
+     - -1.92 uA/V^3
+     - -2.17 uA/V^3
+     - -1.67 uA/V^3
+
+The model's IM3 reads -42.6, -43.0 and -43.7 dBc at the three corners,
+against -38.9, -36.4 and -43.1 dBc from the transistors. The model takes
+distortion from the static gm curve alone, so it leaves out what the output
+swing and the units' internal poles add, which grows at ss_cold. The
+transistor figure is the one that the IM3 row judges. The model's noise at
+85 C (tt) is 1219 uVrms, against 1227 uVrms from .noise on the whole filter.
+
+Layout
+------
+
+.. image:: integrator_layout.png
+   :alt: drawn integrator
+
+The integrator is 207 x 208 um. The trim bank fills the lower part, its two
+sides mirror images about the centre line within a ring of dummy
+capacitors. The eight units sit in a row above it, every second one mirrored,
+and the CMFB amplifier is on top. The drawn integrator passes DRC with no
+errors and matches its schematic in LVS (signoff/integrator.toml).
