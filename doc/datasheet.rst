@@ -245,14 +245,15 @@ comparison a bit:
 1. Power the macro up and wait 10 us for the common mode to settle.
 2. For each bit from TRIM5 down to TRIM0, set the bit on top of the bits
    kept so far, wait at least 1 us, and apply two tones at 10.2 and
-   11.2 MHz at the input, each 10 mVpp differential.
-3. Measure both output amplitudes over at least 5 us. Keep the bit when
-   A(11.2 MHz) is at least 0.796 A(10.2 MHz) (-1.98 dB), and clear it
-   otherwise.
+   11.2 MHz at the input, each 20 mVpp differential.
+3. Let the tones settle for 3 us, then measure both output amplitudes over
+   5 us. Keep the bit when A(11.2 MHz) is at least 0.796 A(10.2 MHz)
+   (-1.98 dB), and clear it otherwise.
 
 The result is the largest code whose centre lies at or above 10.609 MHz
-(10.7 MHz less 0.85%), so the trimmed centre lies between -0.85% and about
-+1% of 10.7 MHz, wider at the major carries of the bank. The wait after a
+(10.7 MHz less 0.85%). For a die without mismatch the trimmed centre
+therefore lies between -0.85% and about +0.4% of 10.7 MHz, and up to +1.3%
+where the search stops at code 15. The wait after a
 code change covers the common-mode step of the bank, which reaches 257 mV
 at ss_cold and settles within 10 mV in 0.31 us (codestep bench, code 0 to
 32). The search of the baseband is begif/search.py, which the trim bench

@@ -197,9 +197,34 @@ bench's own deck:
    12.4 dB, so the supply dependence of the units' mismatch currents is the
    path, and the units partly cancel each other.
 
-Better-matched units (larger PMOS copies and NMOS mirrors) would close the
-row, but they are a redraw of the unit and change its lag, so the row stays in
-signoff/pending with its figure.
+A later analysis, also by hand and outside CI, found the mechanism:
+
+4. On sample 4 of the sign-off draw, the mismatch of the second biquad's
+   node B integrator alone was removed (its devices at mismatch factor 0):
+   the figure rose from 23.9 to 32.9 dB and the output offset fell from 58 to
+   0.2 mV. Removing the mismatch of its node A integrator, of its Gin and Gq,
+   or of the whole first biquad gave 25.4, 23.5 and 25.3 dB. Ideal bypasses
+   of VBNC alone and of all four bias nodes gave 24.7 and 26.0 dB. With no
+   mismatch at all the extracted filter reads 44.9 dB, so the layout adds
+   little of its own.
+5. One schematic unit, its outputs held at VCM and 42 mismatch draws, gives
+   a differential current from the supply of 57 nA/V rms at 10.7 MHz, in
+   phase with the ripple and 7% per volt of its own DC output offset,
+   whichever group of devices carries the mismatch. The ripple reaches the
+   output through the drain conductance of the PMOS output cascodes (xmk
+   and xmj), whose sources follow VDD while their drains sit at the node
+   voltage, and the mismatch of the copies beneath them turns it
+   differential. Cascodes of W = 4, L = 1 um cut it to 33 nA/V and of W = 6,
+   L = 1.5 um to 26 nA/V, but move the unit's gm at 10.7 MHz by 12 to 16%
+   and its lag from 26 to 42 and 69 mrad. VBPC lowered by 60 mV gave
+   53 nA/V. An ideal VBPC that moves 5% more than VDD at 10.7 MHz cuts it
+   to 17 nA/V, because the cascode sources then follow VDD exactly. No
+   circuit for that was built.
+
+A unit with longer output cascodes, or a VBPC that leads VDD, would close the
+row, but the first is a redraw of the unit that needs the phase lead and the
+damping tuned again, and the second is a new bias circuit. The row therefore
+stays in signoff/pending with its figure.
 
 Common mode past 50 mV at skewed corners
 ----------------------------------------

@@ -6,6 +6,7 @@ import pytest
 from begif import blocks, dies, measure, model
 from begif.search import DECISION_HZ
 from begif.trim import NOMINAL_CODE
+from tables import write_wrdata
 
 GM = 120e-6
 CAPACITANCE = 1.8e-12
@@ -56,21 +57,6 @@ def cascade_edges(centre, q):
 
 def single_centre(frequency, gain):
     return measure.edges(frequency, np.abs(gain)).centre
-
-
-def write_wrdata(path, columns):
-    """wrdata layout: a header of names, a complex vector as two same-named columns."""
-    names, data = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    rows = [" ".join(f"{value: .9e}" for value in row) for row in np.array(data).T]
-    path.write_text(" " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
 
 
 # node values written into the fake node runs

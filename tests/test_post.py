@@ -4,21 +4,7 @@ import numpy as np
 import pytest
 
 from begif import post
-
-
-def write_table(path, columns):
-    names, data = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in np.array(data).T]
-    path.write_text("\n".join(lines) + "\n")
+from tables import write_wrdata
 
 
 def cascade(frequency, centre):
@@ -41,7 +27,7 @@ def folder(tmp_path, monkeypatch):
 def test_tone(folder, capsys):
     time = np.linspace(0, 16e-6, 16001)
     output = 0.05 * 10 ** (-1.5 / 20) * np.sin(2 * np.pi * 10.7e6 * time)
-    write_table(folder / "tone.txt", {"time": time, "v(outp)": 0.9 + output / 2,
+    write_wrdata(folder / "tone.txt", {"time": time, "v(outp)": 0.9 + output / 2,
                                       "v(outn)": 0.9 - output / 2})
     [(name, value)] = figures(capsys, "tone")
     assert name == "gain_db"
@@ -52,7 +38,7 @@ def test_range(folder, capsys):
     frequency = np.logspace(math.log10(5e6), math.log10(22e6), 130)
     for code, centre in ((0, 14e6), (23, 10.7e6), (63, 7e6)):
         response = cascade(frequency, centre)
-        write_table(folder / f"range_{code}.txt",
+        write_wrdata(folder / f"range_{code}.txt",
                     {"frequency": frequency, "v(outp)": response / 2, "v(outn)": -response / 2})
     values = dict(figures(capsys, "range"))
     assert values["f0_code23_mhz"] == pytest.approx(10.7, rel=1e-3)
@@ -83,7 +69,7 @@ def write_psrr(folder, fault=None):
     op_outn = np.full(frequency.size, 1.05)
     if fault == "op varies":
         op_outn[7] = 1.04
-    write_table(folder / "psrr_signal.txt", {
+    write_wrdata(folder / "psrr_signal.txt", {
         "frequency": frequency, "v(outp)": signal / 2, "v(outn)": -signal / 2,
         "v(bb)": supply, "v(sp)": vcm + 0.5, "v(sn)": vcm - 0.5, "v(vcm)": vcm,
         "op_outp": np.full(frequency.size, 1.062), "op_outn": op_outn})
@@ -92,7 +78,7 @@ def write_psrr(folder, fault=None):
     ripple = 0.01 * np.exp(1j * frequency / 1e6) * (fault != "no ripple")
     vcm = np.full(frequency.size, 0.19 + 0.006j)
     inp = vcm + (0.5 if fault == "signal in ripple run" else 0)
-    write_table(folder / "psrr_ripple.txt", {
+    write_wrdata(folder / "psrr_ripple.txt", {
         "frequency": frequency, "v(outp)": common + ripple / 2, "v(outn)": common - ripple / 2,
         "v(bb)": np.ones(frequency.size, complex), "v(sp)": inp, "v(sn)": vcm, "v(vcm)": vcm})
 
@@ -111,7 +97,7 @@ def test_psrr_ripple_between_points(folder, capsys):
     write_psrr(folder)
     frequency = np.linspace(4.975e6, 22.025e6, 342)
     ripple = 0.01 + 0.002 * (frequency - 10.7e6) / 1e6
-    write_table(folder / "psrr_ripple.txt", {
+    write_wrdata(folder / "psrr_ripple.txt", {
         "frequency": frequency, "v(outp)": ripple / 2 + 0j, "v(outn)": -ripple / 2 + 0j,
         "v(bb)": np.ones(frequency.size, complex), "v(sp)": np.zeros(frequency.size, complex),
         "v(sn)": np.zeros(frequency.size, complex), "v(vcm)": np.zeros(frequency.size, complex)})

@@ -103,16 +103,14 @@ The damping resistor across node A of each biquad takes up the difference.
 Every figure of the whole filter is from ngspice with the four integrators
 from the extracted layout (capacitance only) and the bias, Gin and Gq units
 and wiring of the biquads from their schematics, in the sign-off run
-`signoff run signoff/begif.toml` of a clean-clone CI run (`bash .ci/run`)
-made just before these tables were filled in, on sources that later changed
-only in their documents,
+`signoff run signoff/begif.toml` that `bash .ci/run` makes on a clean clone,
 at the locked corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res and
-cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). Where a row holds at
-every corner the worst corner is given. signoff's own table calls these
+cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). Where a row holds
+at every corner the worst corner is given. signoff's own table calls these
 figures "on the schematic", because bias, Gin, Gq and the biquad wiring stay
 schematic in signoff/begif.toml, but its netlist holds the flat extracted
 integrator with its 1447 wiring capacitors, so they are marked extracted
-here. That CI run took 2876 s for `make test`.
+here. Model figures come from the model bench of the same run.
 
 | Row | Specification's limit | Result | Source | Bench, corner |
 |---|---|---|---|---|
@@ -349,9 +347,11 @@ released.
 ## Open items
 
 `signoff/pending` lists every figure that is not met yet and every part that
-is not built yet; CI prints it. Three of them are design work on the drawn
-integrator: supply rejection in one of the 20 mismatch samples, the common
-mode at the skewed process corners, and the model with its trim yield. The
-design review, with the bench that covers each finding, is in
-`doc/design_review.rst`, and the failures met while designing are in
-`doc/failures.rst`.
+is not built yet, and CI prints it. Two items remain, both design work on the
+drawn integrator: supply rejection in one of the 20 mismatch samples, and the
+common mode at the skewed process corners. For supply rejection the mismatch
+of the units turns the supply ripple that their PMOS output cascodes pass
+into a differential current (doc/failures.rst gives the runs), and longer
+cascodes are a redraw of the unit. The design review, with the bench that
+covers each finding, is in `doc/design_review.rst`, and the failures met
+while designing are in `doc/failures.rst`.
