@@ -213,7 +213,16 @@ value over the three.
 The transistor figures are those of the sign-off run of `signoff run
 signoff/begif.toml` in a clean-clone CI run, and the model figures are those
 of its model bench. Supply rejection, the noise and the attenuation at
-ss_cold are missed, and the first stands open in signoff/pending.
+ss_cold are missed, and the first stands open in signoff/pending. The figures hold at the three corners above and at the
+crossings named in the table. At the skewed process corners, run once outside
+CI, the filter does not meet them everywhere: at fs, 1.71 V and 85 C the slow
+PMOS devices leave saturation and the trimmed filter reads 1.445 MHz of
+bandwidth and -9.3 dB of gain, at fs, 1.89 V and -40 C IM3 reaches
+-30.8 dBc, and the common mode 10 us after power-up reads 52 to 71 mV at all
+four skewed crossings. The plots
+below are drawn by begif/plot.py (`make datasheet-plots`) from the same
+sign-off run and from the codes bench at the three corners, and the layout
+by `make layout-plot`.
 
 Centre frequency and trim
 -------------------------

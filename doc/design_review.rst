@@ -192,7 +192,10 @@ was drawn.
      - The CMFB loop of about 25 dB DC gain leaves a static common-mode
        error that may pass 50 mV at skewed process corners.
      - Not fixed in this revision. The tone bench at sf and fs at the
-       crossings of supply and temperature reads up to 71 mV, so the case is
-       kept in signoff/pending with its figures.
+       crossings of supply and temperature reads up to 71 mV. The trim bench
+       there also finds the PMOS stack out of headroom at fs, 1.71 V, 85 C
+       (1.445 MHz, -9.3 dB after trim) and -30.8 dBc of IM3 at fs, 1.89 V,
+       -40 C. The three cases are kept in signoff/pending with their
+       figures.
      - benches/skewed.toml (tone and trim at sf and fs), run outside CI.
 

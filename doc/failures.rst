@@ -197,7 +197,7 @@ bench's own deck:
    12.4 dB, so the supply dependence of the units' mismatch currents is the
    path, and the units partly cancel each other.
 
-A later analysis, also by hand and outside CI, found the mechanism:
+A later analysis, also by hand and outside CI, looked for the path:
 
 4. On sample 4 of the sign-off draw, the mismatch of the second biquad's
    node B integrator alone was removed (its devices at mismatch factor 0):
@@ -207,24 +207,33 @@ A later analysis, also by hand and outside CI, found the mechanism:
    of VBNC alone and of all four bias nodes gave 24.7 and 26.0 dB. With no
    mismatch at all the extracted filter reads 44.9 dB, so the layout adds
    little of its own.
-5. One schematic unit, its outputs held at VCM and 42 mismatch draws, gives
-   a differential current from the supply of 57 nA/V rms at 10.7 MHz, in
-   phase with the ripple and 7% per volt of its own DC output offset,
-   whichever group of devices carries the mismatch. The ripple reaches the
-   output through the drain conductance of the PMOS output cascodes (xmk
-   and xmj), whose sources follow VDD while their drains sit at the node
-   voltage, and the mismatch of the copies beneath them turns it
-   differential. Cascodes of W = 4, L = 1 um cut it to 33 nA/V and of W = 6,
-   L = 1.5 um to 26 nA/V, but move the unit's gm at 10.7 MHz by 12 to 16%
-   and its lag from 26 to 42 and 69 mrad. VBPC lowered by 60 mV gave
-   53 nA/V. An ideal VBPC that moves 5% more than VDD at 10.7 MHz cuts it
-   to 17 nA/V, because the cascode sources then follow VDD exactly. No
-   circuit for that was built.
+5. One schematic unit, its outputs held at VCM, over 42 mismatch draws,
+   gives a differential current from the supply of 57 nA/V rms at
+   10.7 MHz, in phase with the ripple and 7% per volt of its own DC output
+   offset, whichever group of devices carries the mismatch. Most of it
+   passes the drain conductance of the PMOS output cascodes (xmk and xmj):
+   cascodes of W = 4, L = 1 um and W = 6, L = 1.5 um cut it to 33 and
+   26 nA/V, and an ideal VBPC that moves 5% more than VDD at 10.7 MHz to
+   17 nA/V. VBPC lowered by 60 mV gave 53 nA/V.
+6. The whole filter does not follow the single unit. In the psrr deck of
+   sample 4, VBPC moves 0.913 of the supply ripple at 10.7 MHz, but an
+   ideal VBPC that moves 1.03, 1.05, 1.07, 1.087 or 1.137 times the ripple
+   gave only 24.2, 24.4, 24.6, 24.8 and 25.3 dB. A unit without mismatch
+   driven by 50 mV of differential input shows the same 7.5% per volt on
+   its signal current, and inside the loop every unit carries the DC
+   current that cancels the offsets of the others, which is the likely
+   reason why the cascode path largely cancels in the filter. With the node B integrator of the second biquad wrapped so that
+   the mismatch of one device group at a time could be removed (the
+   wrapping redraws that integrator, to 26.0 dB and 9 mV of offset), only
+   its NMOS mirrors moved the figure, to 28.2 dB with 0.04 mV of offset.
+   The pair, source mirrors, PMOS copies, both cascodes, correction
+   devices, balance sinks and the CMFB moved it by 0.4 dB at most.
 
-A unit with longer output cascodes, or a VBPC that leads VDD, would close the
-row, but the first is a redraw of the unit that needs the phase lead and the
-damping tuned again, and the second is a new bias circuit. The row therefore
-stays in signoff/pending with its figure.
+The supply path is therefore spread over the units and rises with their
+mismatch, and no single bias node or device group carries it. Units with
+less mismatch (larger NMOS mirrors and PMOS copies) are the remaining cure,
+and they are a redraw of the unit that needs the phase lead and the damping
+tuned again, so the row stays in signoff/pending with its figure.
 
 Common mode past 50 mV at skewed corners
 ----------------------------------------
@@ -265,3 +274,19 @@ leaves out the distortion of the output swing and of the units' internal
 poles, which grow as the devices slow. The IM3 row stays judged on the
 transistors, and the model's figure is printed as im3_model_dbc for
 reference.
+
+Skewed corners after trim
+-------------------------
+
+The trim bench on the extracted integrator, run once at the skewed process
+corners (benches/skewed.toml, outside CI), fails in two of the four. At fs,
+1.71 V and 85 C it trims to code 23 with 1.445 MHz of bandwidth and -9.3 dB
+of gain. The ota_op bench on the schematic unit there reads -3 mV of margin
+on the PMOS output cascode, -9 mV on the correction device and 27 mV on the
+PMOS copy: slow PMOS devices need more source-gate and saturation voltage
+than the 0.67 V that VCM leaves them at 1.71 V, while the NMOS cascode keeps
+543 mV. At fs, 1.89 V and -40 C it trims to code 30 with -30.8 dBc of IM3,
+past the specification's -32 dBc. Both need the output common mode or VCM
+to follow the balance of the two device types, which changes the replica
+and the CMFB, so the cases are listed in signoff/pending with the startup
+case of the same corners.

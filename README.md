@@ -207,21 +207,24 @@ devices remain saturated at every corner and crossing.
 
 ### Skewed process corners
 
-The tone bench ran once at sf and fs at two crossings of supply and
-temperature (`signoff sim benches/skewed.toml tone`, extracted integrator,
-outside CI). The trim bench was started at sf 1.71 V 85 C and at fs 1.89 V
--40 C but stopped at the bench's former 30-minute limit before it finished,
-so IM3 at the skewed corners was not measured.
+The tone and trim benches ran once at sf and fs at two crossings of supply
+and temperature (`signoff sim benches/skewed.toml tone` and `... trim`,
+extracted integrator, outside CI).
 
-| Corner | Common mode 10 us after power-up | Supply current |
-|---|---|---|
-| sf, 1.71 V, 85 C | 59.0 mV | 1.41 mA |
-| sf, 1.89 V, -40 C | 70.9 mV | 1.08 mA |
-| fs, 1.71 V, 85 C | 52.4 mV | 1.51 mA |
-| fs, 1.89 V, -40 C | 68.5 mV | 1.11 mA |
+| Corner | Common mode 10 us after power-up | Supply current | Trimmed code | Centre after trim | Bandwidth after trim | Gain after trim | IM3 |
+|---|---|---|---|---|---|---|---|
+| sf, 1.71 V, 85 C | 59.0 mV | 1.41 mA | 21 | 10.691 MHz | 0.886 MHz | -0.74 dB | -59.7 dBc |
+| sf, 1.89 V, -40 C | 70.9 mV | 1.08 mA | 17 | 10.769 MHz | 0.966 MHz | -1.73 dB | -39.5 dBc |
+| fs, 1.71 V, 85 C | 52.4 mV | 1.51 mA | 23 | 10.693 MHz | 1.445 MHz | -9.26 dB | -59.9 dBc |
+| fs, 1.89 V, -40 C | 68.5 mV | 1.11 mA | 30 | 10.655 MHz | 0.762 MHz | 2.22 dB | -30.8 dBc |
 
-All four exceed the startup row's 50 mV, and the case is listed in
-signoff/pending.
+All four exceed the startup row's 50 mV. At fs, 1.71 V and 85 C the slow
+PMOS devices run out of headroom: ota_op (schematic unit) reads -3 mV on the PMOS cascode,
+-9 mV on the correction device and 27 mV on the PMOS copy, so the units lose
+their output resistance and the trimmed filter reads 1.445 MHz of bandwidth
+and -9.3 dB. At fs, 1.89 V and -40 C IM3 reads -30.8 dBc, past the
+specification's -32 dBc. The sf corners meet the bandwidth, gain and IM3
+rows. Every failing case is listed in signoff/pending.
 
 ![AC response at code 23, tt](doc/ac_response.png)
 
@@ -289,12 +292,17 @@ at both temperatures). The transistors at code 24 read 10.661, 10.482 and
 10.506 MHz, so the centre falls on both sides of room temperature by about
 0.025% per kelvin, and the datasheet asks for a new trim after 20 K.
 
-The figures above are from `signoff sim signoff/begif.toml model` at each
-corner on the sources of this commit. The planted fault
-tests/faults/bank_bits_swapped.patch swaps the switches of bank bits 4 and 5
-in the schematic and the drawing. With it applied, the model bench at ff_hot
-read hit_pct 3.9% (model_agreement still 0.27%), so the sign-off's faults
-check expects spec:trim_yield to fail.
+The figures above are those of the model bench in the sign-off run of CI,
+and `signoff sim signoff/begif.toml model` at each corner prints the same.
+
+The planted fault tests/faults/bank_bits_swapped.patch swaps the switches of
+bank bits 4 and 5 in the schematic and the drawing, so the bank is no longer
+monotonic. The search then misses every die that needs 32 to 47 units of the
+binary bank. The sign-off run's faults check applies the patch, rebuilds the
+layout and reruns the model bench: hit_pct falls to 3.9% at ff_hot, whose
+dies need about 44 units, while model_agreement still reads 0.27% there, so
+the fault is caught by trim_yield. The dies at tt (about 24 units) and
+ss_cold (about 6) keep 99.0 and 99.4%.
 
 ## Trim
 
@@ -349,9 +357,9 @@ released.
 `signoff/pending` lists every figure that is not met yet and every part that
 is not built yet, and CI prints it. Two items remain, both design work on the
 drawn integrator: supply rejection in one of the 20 mismatch samples, and the
-common mode at the skewed process corners. For supply rejection the mismatch
-of the units turns the supply ripple that their PMOS output cascodes pass
-into a differential current (doc/failures.rst gives the runs), and longer
-cascodes are a redraw of the unit. The design review, with the bench that
+common mode at the skewed process corners. Supply rejection rises with the
+mismatch of the units, spread over their device groups (doc/failures.rst
+gives the runs), so its cure is a unit with larger devices, which is a
+redraw. The design review, with the bench that
 covers each finding, is in `doc/design_review.rst`, and the failures met
 while designing are in `doc/failures.rst`.
