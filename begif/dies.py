@@ -21,8 +21,9 @@ SAMPLE_CENTRE_SPREAD = 0.0191
 INTEGRATOR_SPREAD = 2 * SAMPLE_CENTRE_SPREAD
 
 # global spread about tt: gm over process, resistor corner, supply and
-# temperature, mim capacitance over its corners
-GLOBAL_GM = (0.82, 1.14)
+# temperature, mim capacitance over its corners; the ends reach the centres
+# of the slow-hot crossing (scale 0.77) and the fast-cold crossing (1.32)
+GLOBAL_GM = (0.82, 1.18)
 GLOBAL_CAPACITANCE = (0.885, 1.115)
 
 # error of the baseband's amplitude comparison, uniform within +-

@@ -322,10 +322,11 @@ the tone ratio crosses its threshold. The model bench lists each miss with
 its four gm draws, its code and its centre before and after trim.
 
 About tt, a second set of 1000 dies spreads every gm uniformly by 0.82 to
-1.14 and the capacitance by 0.885 to 1.115, a range of the centre that
-covers the three corners and the crossings, with the same mismatch. Of
-these, 98.8% meet the row. Half of the misses sit at code 15, where the step to code
-16 is wider than the row.
+1.18 and the capacitance by 0.885 to 1.115, a range of the centre (0.74 to
+1.33 times typical) that covers the three corners and the slow-hot and
+fast-cold crossings, with the same mismatch. Of these, 98.9% meet the row.
+Four of the 11 misses sit at code 15, where the step to code 16 is wider
+than the row.
 
 Drift after trim
 ~~~~~~~~~~~~~~~~

@@ -257,7 +257,7 @@ moves the centre by about 2.1%, wider than the 1.5% that the search leaves
 above its decision point. The small branches lose a larger share of their
 capacitance to the parasitic of their bottom plate, which is mostly the gate
 of the diode pull-down (W = 0.42, L = 2 um) and is the same in every branch.
-About a typical die this costs little (hit_pct 99.0%), but 6 of the 12 misses
+About a typical die this costs little (hit_pct 99.0%), but 4 of the 11 misses
 of the global spread sit at code 15. A pull-down of L = 0.5 um has a quarter
 of the gate area, which by estimate (not simulated) cuts the step to about
 1.2 units. It is a redraw of the bank, and the yield rows are met, so the

@@ -273,10 +273,12 @@ A die moves the gm of each of its four integrators by its own normal draw of
 the psrr bench, and each comparison of the search is off by up to 0.1 dB.
 Every miss (10 at tt, 6 at ss_cold and 6 at ff_hot) lies below the row and is
 listed in the bench log with its draws, its code and its centre before and
-after trim. About tt a second set of dies spreads gm by 0.82 to 1.14 and
-capacitance by 0.885 to 1.115, which covers the three corners and the
-crossings: hit_global_pct reads 98.8%, and half of its misses sit at code 15, where the
-bank's step to code 16 is 1.55 units because its small bits carry the fixed
+after trim. About tt a second set of dies spreads gm by 0.82 to 1.18 and
+capacitance by 0.885 to 1.115, a centre of 0.74 to 1.33 times typical, which
+covers the three corners and the slow-hot and fast-cold crossings (0.77 and
+1.32 times typical by the codes they trim to). hit_global_pct reads 98.9%,
+and 4 of its 11 misses sit at code 15, where the bank's step to code 16 is
+1.55 units because its small bits carry the fixed
 parasitic of their pull-down. The output offset, which trim does not change,
 reads 58.1 mV at worst and 19.1 mV rms over the 20 mismatch samples of the
 psrr bench.
