@@ -17,7 +17,7 @@ NOISE_START = 9.7e6
 NOISE_STOP = 11.7e6
 NOISE_POINTS = 41
 
-BITS = 6
+BITS = model.BITS
 BRANCH_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
 
 # unit gm curve, differential input swept around vcm
@@ -71,6 +71,12 @@ class NodeDeck:
 
 INPUT = ("inp", "inn")
 
+BIAS = (
+    "vdd vdd 0 {vdd}",
+    "iref vdd iref 10u",
+    "xbias vdd 0 iref vbn vbnc vbpc vcm bias",
+)
+
 # node a also drives the next biquad's input unit, over the wiring between the biquads
 NEXT_STAGE = (
     "* next biquad's input unit, its outputs held with their own cmfb",
@@ -120,9 +126,7 @@ def node_netlist(setup, deck, code=0):
         *bits,
         f".param {' '.join(f'{name}=0' for name in EXCITATIONS)}",
         "",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 10u",
-        "xbias vdd 0 iref vbn vbnc vbpc vcm bias",
+        *BIAS,
         *(f"vt{bit} trim{bit} 0 {{vdd*b{bit}}}" for bit in reversed(range(BITS))),
         "",
         " ".join(["xbq", *("0" if port == "vss" else port for port in copy.ports), copy.name]),
@@ -188,9 +192,7 @@ def curve_deck(setup):
         f'.include "{setup.header}"',
         f'.include "{setup.netlist}"',
         "",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 10u",
-        "xbias vdd 0 iref vbn vbnc vbpc vcm bias",
+        *BIAS,
         "",
         "eip inp vcm d 0 0.5",
         "ein inn vcm d 0 -0.5",

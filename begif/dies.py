@@ -3,11 +3,10 @@ from dataclasses import dataclass
 import numpy as np
 
 from begif.model import Die
-from begif.search import HIGH_TONE_HZ, LOW_TONE_HZ, search
+from begif.search import CENTRE_HZ, HIGH_TONE_HZ, LOW_TONE_HZ, search
 from begif.trim import NOMINAL_CODE
 
-# centre-frequency row of the specification
-CENTRE_HZ = 10.7e6
+# centre-frequency row of the specification, about CENTRE_HZ
 CENTRE_TOLERANCE = 0.015
 
 DIES = 1000

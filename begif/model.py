@@ -5,8 +5,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from begif import measure
-
-BITS = 6
+from begif.search import BITS
 
 
 @dataclass(frozen=True)

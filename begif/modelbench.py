@@ -21,9 +21,8 @@ def parameters(filt, code):
     w = 2 * math.pi * PARAMETERS_HZ
     lines = []
     for label, node in (("node a", b.node_a), ("node b", b.node_b)):
-        y = node.at(code)[0]
-        lines.append(f"{label} at code {code}: C {1e12 * y.imag / w:.4f} pF, "
-                     f"G {1e6 * y.real:.4f} uS (differential)")
+        lines.append(f"{label} at code {code}: C {1e12 * node.capacitance(code)[0]:.4f} pF, "
+                     f"G {1e6 * node.conductance(code)[0]:.4f} uS (differential)")
     for label, k in (("input unit", b.k_in[0]), ("integrator b to a", -b.k_ab[0]),
                      ("integrator a to b", b.k_ba[0])):
         lines.append(f"{label}: gm {1e6 * abs(k):.3f} uS, lag {-1e3 * np.angle(k):.2f} mrad")

@@ -4,7 +4,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from begif import measure
+from begif.dies import CENTRE_TOLERANCE
 from begif.ngspice import read_wrdata, vector
+from begif.search import CENTRE_HZ
 
 
 def response(path):
@@ -53,20 +55,6 @@ def _save(figure, path):
     plt.close(figure)
 
 
-def _columns(path):
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no data rows")
-    names = lines[0]
-    try:
-        data = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError:
-        raise ValueError(f"{path}: not a table of numbers") from None
-    if data.shape[1] != len(names):
-        raise ValueError(f"{path}: {data.shape[1]} columns, header has {len(names)}")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 def trimmed_response(run, path):
     figure, axes = _figure()
     for corner in CORNERS:
@@ -83,14 +71,16 @@ def trimmed_response(run, path):
 def centre_against_code(run, sweep, path, sweep_codes):
     figure, axes = _figure()
     for corner in CORNERS:
-        model = _columns(run / "model" / corner / "model_codes.txt")
-        axes.plot(model["code"], model["f0_mhz"], color=COLOURS[corner], label=f"{corner} model")
+        codes = run / "model" / corner / "model_codes.txt"
+        model = read_wrdata(codes)
+        axes.plot(vector(model, "code", codes), vector(model, "f0_mhz", codes), color=COLOURS[corner], label=f"{corner} model")
         folder = sweep / "codes" / corner
         f0 = [measure.edges(*response(folder / f"codes_{code}.txt")).centre / 1e6
               for code in sweep_codes]
         axes.plot(sweep_codes, f0, "o", color=COLOURS[corner], markersize=4,
                   label=f"{corner} transistors")
-    axes.axhspan(10.5395, 10.8605, color="grey", alpha=0.25)
+    axes.axhspan(*(CENTRE_HZ / 1e6 * (1 + sign * CENTRE_TOLERANCE) for sign in (-1, 1)),
+                 color="grey", alpha=0.25)
     axes.set_xlabel("trim code")
     axes.set_ylabel("centre frequency (MHz)")
     axes.legend(fontsize=7, ncol=2)
@@ -101,11 +91,11 @@ def trim_error(run, path):
     figure, axes = _figure()
     bins = np.linspace(-3, 3, 61)
     for corner in CORNERS:
-        dies = _columns(run / "model" / corner / "model_dies.txt")
-        error = 100 * (dies["after_mhz"] / 10.7 - 1)
+        table = run / "model" / corner / "model_dies.txt"
+        error = 100 * (vector(read_wrdata(table), "after_mhz", table) * 1e6 / CENTRE_HZ - 1)
         axes.hist(error, bins=bins, histtype="step", color=COLOURS[corner],
                   label=f"{corner}, {error.size} dies")
-    for edge in (-1.5, 1.5):
+    for edge in (-100 * CENTRE_TOLERANCE, 100 * CENTRE_TOLERANCE):
         axes.axvline(edge, color="grey", linewidth=0.8)
     axes.set_xlabel("centre frequency error after trim (%)")
     axes.set_ylabel("dies")
