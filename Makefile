@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ota capbank cmfb integrator
 
-.PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift
+.PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift mismatch
 
 # whole filter at typical: power-up tone run and the ac response
 sim: layout
@@ -60,3 +60,8 @@ drift: layout
 	for corner in tt_cold tt_hot; do \
 	  signoff sim benches/drift.toml model codes --corner $$corner --out build/drift/$$corner || exit 1; \
 	done
+
+# supply rejection over 60 mismatch samples of a draw other than the sign-off run's
+mismatch: layout
+	signoff sim $(CONFIG) psrr --corner tt --samples 60 --seed 1070 --out build/mismatch
+	python3 -m begif.mismatch build/mismatch/spec/values.csv

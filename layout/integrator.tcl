@@ -45,7 +45,7 @@ array set bus {
     vcmfb {24.3 0.15} vbn {7.5 0.15} vbnc {13.1 0.15} vbpc {17.7 0.15}
     vdd {28.05 0.5} vss {6.4 0.5}
 }
-set unit_width 21.0
+set unit_width 23.3
 set unit_height 28.55
 
 # floorplan: bank at the bottom, the eight units above it, cmfb on top

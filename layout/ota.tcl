@@ -173,17 +173,17 @@ proc jumper {x trk_top trk_bottom} {
 
 # floorplan
 
-set cell_width 21.0
+set cell_width 23.3
 
 # Columns follow the lower nmos row.  The rows above reuse the columns so that
 # strips of one net line up and join without a track.
-set column_x {2.0 3.5 5.25 7.25 9.25 11.25 13.0 14.5 16.4 18.7}
+set column_x {2.3 4.35 6.4 8.4 10.4 12.4 14.45 16.5 18.7 21.0}
 proc col {i} {
     global column_x
     return [lindex $column_x [expr {$i - 1}]]
 }
 set jumper_left 1.0
-set jumper_right 20.0
+set jumper_right 22.3
 
 # heights, bottom to top
 set y_ring_nmos_bottom 0.4
@@ -239,14 +239,14 @@ device xmq1 sky130_fd_pr__nfet_01v8 1 0.35 [col 7] $y_row_n1
 device xmq2 sky130_fd_pr__nfet_01v8 1 0.35 [col 8] $y_row_n1
 
 # nmos row n2, sources to vss; the source mirrors are split ABBA like the pair
-device xmn1 sky130_fd_pr__nfet_01v8 1 0.5 [col 1] $y_row_n2
-device xmn2 sky130_fd_pr__nfet_01v8 1 0.5 [col 2] $y_row_n2
+device xmn1 sky130_fd_pr__nfet_01v8 2 1 [col 1] $y_row_n2
+device xmn2 sky130_fd_pr__nfet_01v8 2 1 [col 2] $y_row_n2
 device xms1a sky130_fd_pr__nfet_01v8 1 1 [col 3] $y_row_n2
 device xms2a sky130_fd_pr__nfet_01v8 1 1 [col 4] $y_row_n2
 device xms2b sky130_fd_pr__nfet_01v8 1 1 [col 5] $y_row_n2
 device xms1b sky130_fd_pr__nfet_01v8 1 1 [col 6] $y_row_n2
-device xmm1 sky130_fd_pr__nfet_01v8 1 0.5 [col 7] $y_row_n2
-device xmm2 sky130_fd_pr__nfet_01v8 1 0.5 [col 8] $y_row_n2
+device xmm1 sky130_fd_pr__nfet_01v8 2 1 [col 7] $y_row_n2
+device xmm2 sky130_fd_pr__nfet_01v8 2 1 [col 8] $y_row_n2
 device xmb1 sky130_fd_pr__nfet_01v8 0.42 1.3 [col 9] $y_row_n2
 device xmb2 sky130_fd_pr__nfet_01v8 0.42 1.3 [col 10] $y_row_n2
 
