@@ -16,13 +16,18 @@ xp2 vcm pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xn2 vcm vcm sx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr2 sx vss vss sky130_fd_pr__res_high_po_0p35 l=36
 
+* vcm clamped to vbpc plus one pfet threshold, where the output cascodes
+* run out of room; it conducts only at 1.71 v and 85 c (fs, and partly ss).
+* wide for a sharp knee, bulk on its source to follow the cascode threshold
+xq2 vss vbpc vcm vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
 * nmos cascode gate
 xp3 vbnc pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pmos cascode gate
+* pmos cascode gate, low enough for the correction devices at ff_hot
 xn4 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bypass: vbpc follows vdd, vcm held to vss; the second vbpc capacitor is
 * worth about 2 db of supply rejection in the worst mismatch sample
