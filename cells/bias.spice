@@ -12,14 +12,22 @@ xn1 pr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xp1 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcm, a replica of the pair over 0.26 v for the source mirrors
-xp2 vcm pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 vcm vcm sx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 vr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 vr vr sx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr2 sx vss vss sky130_fd_pr__res_high_po_0p35 l=36
 
-* vcm clamped to vbpc plus one pfet threshold, where the output cascodes
-* run out of room; it conducts only at 1.71 v and 85 c (fs, and partly ss).
-* wide for a sharp knee, bulk on its source to follow the cascode threshold
-xq2 vss vbpc vcm vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* ceiling on vcm from the pmos stack: vbpc sits one long-diode overdrive
+* under vdd, and the clamp holds vcm within one threshold of it, so vcm
+* falls where slow hot pmos devices need more room (130 mv at fs, 80 mv at
+* ss, both at 1.71 v and 85 c; 7 mv at tt). Its gate is filtered so that
+* vcm does not take the supply ripple that vbpc follows
+xrg vbpc vg vss sky130_fd_pr__res_high_po_0p35 l=1028
+xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xq2 vss vg vr vr sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* vcm filter, about 0.6 MHz; it feeds only gates
+xrv vr vcm vss sky130_fd_pr__res_high_po_0p35 l=205
+xc6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * nmos cascode gate
 xp3 vbnc pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,9 +37,10 @@ xn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42
 xn4 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bypass: vbpc follows vdd, vcm held to vss; the second vbpc capacitor is
-* worth about 2 db of supply rejection in the worst mismatch sample
+* bypass: vbpc follows vdd, the vcm replica held to vss; the second vbpc
+* capacitor is worth about 2 db of supply rejection in the worst mismatch
+* sample
 xc4 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc5 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends bias

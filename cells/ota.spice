@@ -2,13 +2,13 @@
 .subckt ota inp inn outp outn vcmfb vbn vbnc vbpc vdd vss
 
 * input pair, sources fed by their own mirrors
-xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms1 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms2 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * degeneration, about 58 kohm, sets the gm of the unit
-xrd sa sb vss sky130_fd_pr__res_high_po_0p35 l=57.01
+xrd sa sb vss sky130_fd_pr__res_high_po_0p35 l=67.51
 
 * diode loads; lvt because the regular pfet leaves no common mode at ss_cold
 xml1 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

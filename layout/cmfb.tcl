@@ -78,6 +78,7 @@ set tail_x 87.0
 set pair_x 93.5
 set load_x 92.0
 set load_y 17.0
+set cross_x 87.4
 set cap_dx 15.0
 set cap_dy 6.0
 
@@ -97,7 +98,9 @@ place tail sky130_fd_pr__nfet_01v8 $tail_x $row \
 place pair sky130_fd_pr__nfet_01v8_lvt $pair_x $row \
     w 1 l 0.5 nf 4 topc 0 botc 1 viagb 100
 place load sky130_fd_pr__pfet_01v8_lvt $load_x $load_y \
-    w 4 l 0.5 nf 2 topc 0 botc 1 viagt 100
+    w 2.5 l 0.5 nf 2 topc 0 botc 1 viagt 100
+place cross sky130_fd_pr__pfet_01v8_lvt $cross_x $load_y \
+    w 1.5 l 0.5 nf 2 topc 0 botc 1 viagt 100
 
 # rails
 rect 0 0 $width $vss_top m1
@@ -177,11 +180,22 @@ rect [expr {$load_x + 0.455}] [expr {$load_y + 0.4}] [expr {$load_x + 1.195}] [e
 rect [expr {$load_x + 0.455}] [expr {$load_y + 0.4}] [expr {$load_x + 0.685}] [expr {$load_y + 0.835}] m1
 rect [expr {$load_x + 1.525}] [expr {$load_y + 0.4}] [expr {$load_x + 2.265}] [expr {$load_y + 0.63}] m1
 rect [expr {$load_x + 2.035}] [expr {$load_y + 0.4}] [expr {$load_x + 2.265}] [expr {$load_y + 0.835}] m1
-rect [expr {$load_x + 1.245}] [expr {$load_y + 4.8}] [expr {$load_x + 1.475}] [expr {$load_y + 5.25}] m1
+rect [expr {$load_x + 1.245}] [expr {$load_y + 3.3}] [expr {$load_x + 1.475}] [expr {$load_y + 3.75}] m1
 foreach {column net} {0 dx 2 vcmfb} {
     set x [expr {$load_x + 0.57 + 0.79 * $column}]
     via1 $x [expr {$load_y + 1.03}]
     stub $x [expr {$track($net) - 0.3}] [expr {$load_y + 1.21}]
+    via2 $x $track($net)
+}
+
+# cross-coupled loads, each gate on the other side's drain
+# Drains and gates reach their tracks on narrow metal 2, which keeps the
+# spacing between a drain line and the gate via beside it.
+rect [expr {$cross_x + 1.245}] [expr {$load_y + 2.3}] [expr {$cross_x + 1.475}] [expr {$load_y + 2.75}] m1
+foreach {offset y net} [list 0.57 1.03 dx 0.965 0.515 vcmfb 1.755 0.515 dx 2.15 1.03 vcmfb] {
+    set x [expr {$cross_x + $offset}]
+    via1 $x [expr {$load_y + $y}]
+    rect [expr {$x - 0.07}] [expr {$track($net) - 0.3}] [expr {$x + 0.07}] [expr {$load_y + $y}] m2
     via2 $x $track($net)
 }
 
@@ -192,14 +206,15 @@ strap $track(vbn) [expr {$tail_gate - 0.4}] [expr {$width - 0.3}]
 strap $track(vcm) [expr {$pair_x + 0.5}] [expr {$width - 0.3}]
 strap $track(vc) [expr {$res1_x + $cap_dx + 1.0}] [expr {$pair_x + 3.7}]
 strap $track(tail) [expr {$tail_x + 0.2}] [expr {$pair_x + 3.3}]
-strap $track(dx) [expr {$load_x + 0.2}] [expr {$pair_x + 4.1}]
-strap $track(vcmfb) [expr {$load_x + 1.8}] [expr {$width - 0.3}]
+strap $track(dx) [expr {$cross_x + 0.2}] [expr {$pair_x + 4.1}]
+strap $track(vcmfb) [expr {$cross_x + 0.6}] [expr {$width - 0.3}]
 
 # ring ties to the rails
 foreach x [list [expr {$res1_x + 10.0}] [expr {$res2_x + 10.0}] [expr {$tail_x + 0.3}] [expr {$pair_x + 0.1}]] {
     rect $x [expr {$vss_top - 0.2}] [expr {$x + 0.6}] $row m1
 }
-rect [expr {$load_x + 1.0}] [expr {$load_y + 5.3}] [expr {$load_x + 1.7}] [expr {$vdd_bottom + 0.2}] m1
+rect [expr {$load_x + 1.0}] [expr {$load_y + 3.8}] [expr {$load_x + 1.7}] [expr {$vdd_bottom + 0.2}] m1
+rect [expr {$cross_x + 1.0}] [expr {$load_y + 2.8}] [expr {$cross_x + 1.7}] [expr {$vdd_bottom + 0.2}] m1
 
 # ports
 edge_pin outp 1 0 1.0 $track(outp)

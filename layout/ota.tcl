@@ -228,13 +228,13 @@ device xmj2 sky130_fd_pr__pfet_01v8_lvt 2 0.5 [col 2] $y_row_b
 device xmk2 sky130_fd_pr__pfet_01v8_lvt 2 0.5 [col 7] $y_row_b
 device xmk1 sky130_fd_pr__pfet_01v8_lvt 2 0.5 [col 8] $y_row_b
 
-# nmos row n1; each input device is split into two halves of w 0.5, placed ABBA
+# nmos row n1; each input device is split into two halves of w 1, placed ABBA
 device xmr1 sky130_fd_pr__nfet_01v8 1 0.35 [col 1] $y_row_n1
 device xmr2 sky130_fd_pr__nfet_01v8 1 0.35 [col 2] $y_row_n1
-device xm1a sky130_fd_pr__nfet_01v8_lvt 0.5 0.5 [col 3] $y_row_n1
-device xm2a sky130_fd_pr__nfet_01v8_lvt 0.5 0.5 [col 4] $y_row_n1
-device xm2b sky130_fd_pr__nfet_01v8_lvt 0.5 0.5 [col 5] $y_row_n1
-device xm1b sky130_fd_pr__nfet_01v8_lvt 0.5 0.5 [col 6] $y_row_n1
+device xm1a sky130_fd_pr__nfet_01v8_lvt 1 0.5 [col 3] $y_row_n1
+device xm2a sky130_fd_pr__nfet_01v8_lvt 1 0.5 [col 4] $y_row_n1
+device xm2b sky130_fd_pr__nfet_01v8_lvt 1 0.5 [col 5] $y_row_n1
+device xm1b sky130_fd_pr__nfet_01v8_lvt 1 0.5 [col 6] $y_row_n1
 device xmq1 sky130_fd_pr__nfet_01v8 1 0.35 [col 7] $y_row_n1
 device xmq2 sky130_fd_pr__nfet_01v8 1 0.35 [col 8] $y_row_n1
 
@@ -251,7 +251,7 @@ device xmb1 sky130_fd_pr__nfet_01v8 0.42 1.3 [col 9] $y_row_n2
 device xmb2 sky130_fd_pr__nfet_01v8 0.42 1.3 [col 10] $y_row_n2
 
 # degeneration resistor, a snake of five segments turned horizontal
-set resistor_segment 12.13
+set resistor_segment 14.23
 set resistor_turns 5
 box 0um 0um 0um 0um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrd l $resistor_segment nx $resistor_turns snake 1 guard 0
