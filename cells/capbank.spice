@@ -1,8 +1,11 @@
 * trim capacitor bank of one integrating node, both sides
 .subckt capbank p n trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
-* side p, fixed branch of 32 units with its switch always on
+* side p, fixed branch of 34 units with its switch always on; the two
+* beyond the binary 32 centre a typical die near code 23 with the
+* extracted wiring of the second cut
 xcfp p bfp mim32
+xcfp2 p bfp mim2
 xrfp1 bfp rfp vss sky130_fd_pr__res_high_po_5p73 l=1.07
 xrfp2 bfp rfp vss sky130_fd_pr__res_high_po_5p73 l=1.07
 xsfp rfp vdd vss vss sky130_fd_pr__nfet_01v8 w=40.32 l=0.15 ad=11.7 as=11.7 pd=81.2 ps=81.2
@@ -39,6 +42,7 @@ xd5p b5p b5p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 
 * side n, fixed branch
 xcfn n bfn mim32
+xcfn2 n bfn mim2
 xrfn1 bfn rfn vss sky130_fd_pr__res_high_po_5p73 l=1.07
 xrfn2 bfn rfn vss sky130_fd_pr__res_high_po_5p73 l=1.07
 xsfn rfn vdd vss vss sky130_fd_pr__nfet_01v8 w=40.32 l=0.15 ad=11.7 as=11.7 pd=81.2 ps=81.2

@@ -90,7 +90,7 @@ for {set column 0} {$column <= $columns + 1} {incr column} {
     }
 }
 set order {}
-foreach {name count} {0 1 1 2 2 4 3 8 4 16 5 32 f 32} {
+foreach {name count} {0 1 1 2 2 4 3 8 4 16 5 32 f 34} {
     lappend order {*}[lrepeat $count $name]
 }
 for {set index 0} {$index < [llength $order]} {incr index} {
