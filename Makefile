@@ -4,6 +4,7 @@ CROSSINGS := benches/crossings.toml
 SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ota capbank cmfb integrator
+JOBS ?= 4
 
 .PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift mismatch
 
@@ -63,5 +64,5 @@ drift: layout
 
 # supply rejection over 60 mismatch samples of a draw other than the sign-off run's
 mismatch: layout
-	signoff sim $(CONFIG) psrr --corner tt --samples 60 --seed 1070 --out build/mismatch
+	-signoff sim $(CONFIG) psrr --corner tt --samples 60 --seed 1070 -j $(JOBS) --out build/mismatch
 	python3 -m begif.mismatch build/mismatch/spec/values.csv

@@ -7,7 +7,11 @@ plan that showed a fault, with the fix that the design carries and the bench
 or run that covers it. DR-1 to DR-9 come from the first review, DR-10 and
 DR-11 from a second reading of the plan against the specification, and
 DR-12 to DR-18 from a review of the landed schematic before the integrator
-was drawn.
+was drawn. U-1 to U-4 come from a review of the plan for the second cut of
+the unit, and U-5 to U-9 from a review of the changed bias and CMFB cells
+before the CMFB was redrawn, by a reviewer who had the specification, the
+plan and the proposed netlists and worked the cases on a one-node deck of
+its own.
 
 .. list-table::
    :header-rows: 1
@@ -198,4 +202,99 @@ was drawn.
        -40 C. The three cases are kept in signoff/pending with their
        figures.
      - benches/skewed.toml (tone and trim at sf and fs), run outside CI.
-
+   * - U-1
+     - high
+     - The target of the second cut was set on a 60-sample draw, but the row
+       is judged on the 20 samples of CI. Their worst sample carried
+       0.96 uA/V of ripple current, so halving its random part still left
+       29.2 to 29.8 dB.
+     - Target 33 dB at the worst CI sample and at the worst of a 60-sample
+       run of seed 1070, both rerun after each change. Not met: the second
+       cut reads 23.41 dB at the worst of its 20-sample draw, and area and
+       scale together do not reach the target (doc/failures.rst). The row
+       stays in signoff/pending.
+     - supply_rejection row (psrr bench, 20 samples); make mismatch
+       (60 samples, seed 1070), figures in the README.
+   * - U-2
+     - high
+     - A ripple budget of one unit alone ranks the unit's own offset, since
+       its supply current is about 7% per volt of offset whichever group
+       carries the mismatch, and so ranks the cascodes first.
+     - The budget is built in the whole filter: each group's mismatch scaled
+       by 0.5 and 0 in the psrr decks of the extracted integrator, node by
+       node. It ranks the PMOS diodes, the NMOS mirrors and the PMOS
+       cascodes first, and on the second cut no group moves the worst
+       sample by more than 2.7 dB.
+     - Ripple budget in doc/failures.rst, with its runs.
+   * - U-3
+     - medium
+     - A VBPC replica cannot mend fs, 1.71 V, 85 C, because the PMOS cascode
+       and correction margins there sum to -12 mV whatever VBPC is, and a
+       VCM that followed the PMOS threshold would starve the source mirrors
+       at ss_cold.
+     - VCM has a ceiling one PMOS threshold above VBPC, which sits one long
+       PMOS diode's overdrive under VDD, so VCM falls by 130 mV at that
+       corner and by 7 mV at tt. The pair is twice as wide, which gives the
+       source mirrors about 50 mV more everywhere. Every margin of the unit
+       is at least 64 mV at every corner, crossing and skewed crossing.
+     - ota_op at every corner, crossing and skewed crossing (table in the
+       README); trim bench at the four skewed crossings.
+   * - U-4
+     - medium
+     - Gate area cuts mismatch as 1/sqrt(WL) only at constant W/L and
+       current, and the PMOS copies at four times their area would add 30 to
+       45 mrad a unit.
+     - The NMOS mirrors went to W = 2, L = 1 um at the same W/L (9 mrad,
+       taken back by a 170 kohm damping resistor). Area on the PMOS groups
+       was estimated first with the kit's mult parameter and gives at most
+       3.1 dB on the worst sample, short of the target, so it was not drawn.
+     - ota_ac at tt (34.7 mrad); supply rejection attempts in
+       doc/failures.rst.
+   * - U-5
+     - high
+     - The VCM clamp conducts at tt and ties VCM to VBPC, which follows VDD.
+       With the faster CMFB loop the output common-mode ripple at 10.7 MHz
+       rose by 15.5 dB in the one-node deck, and mismatch converts that
+       ripple into the differential output.
+     - The clamp gate takes VBPC through 1 Mohm and 0.8 pF (about 200 kHz),
+       and VCM leaves the bias block through 200 kohm and 1.25 pF (about
+       0.6 MHz). Without mismatch the psrr deck reads 47.3 dB, against
+       44.9 dB before the second cut.
+     - supply_rejection row; psrr deck of sample 18 without mismatch, run
+       outside CI.
+   * - U-6
+     - medium
+     - The added CMFB gain holds only near balance. At the skewed crossings
+       the error pair is steered up to 4.6 against 13.9 uA, so the
+       one-node deck kept up to 74 mV of common-mode error at sf, 1.89 V,
+       -40 C.
+     - No change. In the filter the common mode 10 us after power-up reads
+       13 to 22 mV at the four skewed crossings.
+     - tone bench at the four skewed crossings (benches/skewed.toml); startup
+       row at the locked corners.
+   * - U-7
+     - medium
+     - With the first clamp the PMOS cascode kept 29 mV and the source
+       mirrors 46 mV at fs, 1.71 V, 85 C in the one-node deck, short of the
+       output swing of two 100 mVpp tones.
+     - Pair at twice the width and a clamp device of twice the width. ota_op
+       reads 79 mV on the cascode, 77 mV on the source mirrors and 64 mV on
+       the correction device there, and the trimmed filter meets its rows
+       at that corner.
+     - ota_op and trim bench at fs, 1.71 V, 85 C.
+   * - U-8
+     - low
+     - The clamp is not off outside 1.71 V, 85 C: it carries 216 nA at tt
+       and moves VCM by 3 to 18 mV at ss_cold.
+     - No change in function. The netlist comment gives the shifts (7 mV at
+       tt, 80 mV at ss, 1.71 V, 85 C), and the filtered gate keeps the
+       supply ripple out of VCM.
+     - ota_op (VCM column in the README table).
+   * - U-9
+     - low
+     - A 3-sigma offset between the CMFB diode and cross devices leaves
+       61.8 deg of phase margin at fs, 1.89 V, -40 C, and only a
+       4.2-sigma case falls under 50 deg.
+     - No change; the cross devices stay at 0.6 of the diode width.
+     - cmfb row (four loops, codes 0 and 63) and the loop row of
+       signoff/integrator.toml at the locked corners.

@@ -290,3 +290,115 @@ past the specification's -32 dBc. Both need the output common mode or VCM
 to follow the balance of the two device types, which changes the replica
 and the CMFB, so the cases are listed in signoff/pending with the startup
 case of the same corners.
+
+Ripple budget in the filter
+---------------------------
+
+A budget of one unit alone ranks offset, not the filter's supply path, so
+the budget was built in the whole filter. In copies of the decks that the
+psrr bench writes for each sample, every device of the flat extracted
+integrator was given the kit's `mult` instance parameter, which divides
+only its mismatch terms by sqrt(mult): `mult=4` halves a group's mismatch
+and `mult=1e12` removes it, while every other device keeps its draw. With
+`mult=1` on all 631 devices the six samples below gave the bench's own
+figures to five decimals. The design is that of the NMOS mirrors at W = 2,
+L = 1 um, before the second cut, and its 20-sample draw (`signoff sim
+signoff/begif.toml psrr --corner tt`) read 29.90 dB in sample 20, 30.26 in
+sample 11, 31.89 in sample 12, 32.35 in sample 4, and 37.06 and 37.28 dB in
+samples 1 and 5 near the median.
+
+Change of the figure in dB, each group scaled in all four integrators by
+0.5 or 0 (column 0.5/20 is sample 20 at 0.5):
+
+================== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Group              0.5/20 0.5/11 0.5/12  0.5/4  0.5/1  0.5/5   0/20   0/11   0/12    0/4    0/1    0/5
+================== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+input pair          +0.47  +0.01  +0.05  +0.64  +0.44  +0.29  +0.94  +0.00  +0.09  +1.26  +0.89  +0.59
+source mirrors      -0.68  +0.26  +0.07  +0.03  +0.54  +0.38  -1.33  +0.46  +0.12  +0.00  +1.12  +0.73
+degeneration        +0.00  +0.01  +0.03  -0.00  +0.02  +0.00  +0.01  +0.02  +0.06  -0.01  +0.04  +0.01
+PMOS diodes         +0.92  +2.10  +0.82  +4.47  +2.61  +1.05  +2.05  +4.43  +1.17  +13.3  +6.56  +2.05
+first PMOS copies   +1.14  +0.74  +0.51  +0.17  -0.20  +1.31  +2.00  +1.50  +0.91  +0.50  -0.36  +1.80
+second PMOS copies  +1.35  +0.90  +0.13  +0.11  -0.07  +0.67  +2.41  +1.90  +0.14  +0.32  -0.13  +0.87
+PMOS cascodes       +1.00  -0.11  +1.12  -1.03  +1.58  +1.14  +2.11  -0.20  +2.46  -1.93  +3.60  +2.36
+NMOS mirrors        +1.16  -0.09  -0.08  +2.08  +0.53  -0.43  +2.38  -0.21  -0.29  +4.72  +1.19  -0.87
+NMOS cascodes       +0.20  -0.18  +0.35  +0.08  -0.07  -0.51  +0.39  -0.37  +0.61  +0.17  -0.12  -1.05
+correction devices  +0.20  +0.41  -0.04  +0.20  +0.36  +0.44  +0.33  +0.83  -0.13  +0.25  +0.65  +0.97
+balance sinks       -0.06  +0.08  -0.12  -0.09  -0.71  -0.12  -0.14  +0.17  -0.31  -0.13  -1.36  -0.28
+CMFB                +0.13  +0.29  +0.04  +0.07  +0.03  -0.06  +0.27  +0.53  +0.09  +0.12  +0.10  -0.12
+bank                +0.00  +0.01  -0.00  -0.00  +0.00  -0.00  -0.00  +0.01  -0.02  +0.00  -0.01  +0.00
+every group                                                   +19.8  +11.9  +5.29  +11.6  +7.71  +10.8
+================== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+Ranked by the mean change at 0 over the four worst samples, the PMOS diodes
+come first (5.2 dB), then the NMOS mirrors (1.9 dB) and the PMOS cascodes
+(1.7 dB), with the two PMOS copies next (about 1.2 dB each). Node by node,
+each large change comes from one or two integrators: the PMOS diodes of
+sample 4 move it by 4.4 dB at node A of the second biquad and 3.1 dB at node
+A of the first, those of sample 20 by 2.5 dB at node B of the second, and
+the NMOS mirrors of sample 20 by 2.2 dB at node A of the second. The groups
+do not add, and some signs are negative (removing the source-mirror mismatch
+takes sample 20 down by 1.3 dB), because the units partly cancel each other.
+With the four integrators free of mismatch the figure still reads 37.2 to
+49.8 dB, set by the Gin and Gq units and the bias, and with no mismatch in
+the whole deck it reads 46.4 dB.
+
+The same runs on the second cut (below), whose draw is a different one,
+give the same picture on its worst sample 18 (23.41 dB): the integrators
+carry the loss (37.25 dB with their mismatch at 0), but no group alone moves
+it by more than 2.7 dB (second PMOS copies +2.70, PMOS diodes +2.65, PMOS
+cascodes +0.89, NMOS mirrors +0.41 dB).
+
+Supply rejection after the second cut
+-------------------------------------
+
+The budget leaves no group that carries the ripple alone, so three changes
+were read on the 20-sample draw of the psrr bench (`signoff sim
+signoff/begif.toml psrr --corner tt`, extracted integrator). Every change of
+the netlist redraws the samples.
+
+1. NMOS mirrors at W = 2, L = 1 um (four times the area at the same W/L and
+   current) and the damping resistor shortened from 285 to 170 kohm to take
+   back their 9 mrad of lag: worst 29.90 dB (sample 20), median 38.21 dB,
+   one sample under 30 dB, against 23.93 dB, 36.96 dB and one sample before.
+2. The second cut (pair at twice the width, VCM clamp and filters, CMFB with
+   cross-coupled loads, described below): worst 23.41 dB (sample 18), median
+   35.05 dB, two samples under 30 dB. Without mismatch the same deck reads
+   47.3 dB, up from 44.9 dB, so the systematic part fell. Setting the CMFB
+   loads back near plain diodes (cross devices at the minimum width) moved
+   samples 18 and 13 by +0.05 and +0.8 dB, so the faster common-mode loop is
+   not the cause.
+3. Area on the groups that the budget ranks first, estimated with `mult=4`
+   (the mismatch of four times the area at constant W/L) on the extracted
+   devices of sample 18 and sample 13: the PMOS diodes alone give 24.48 and
+   30.20 dB, the diodes and both PMOS copies 26.51 and 32.35 dB. This is the
+   most that the area lever gives before its 30 to 45 mrad of lag a unit,
+   and scaling every unit and the capacitance by k = 1.45 adds 1.6 dB at
+   most.
+
+Area and scale together therefore do not reach 33 dB at the worst sample.
+The random ripple current comes from every device group of the units in
+about equal shares, so the next cut changes the unit's structure, for
+example by isolating the pair drains and the PMOS diodes from the supply
+path, and that change will be reviewed before it is drawn. The row stays in
+signoff/pending with its figure.
+
+Source mirrors short of room under a lower VCM
+----------------------------------------------
+
+The first VCM clamp lowered VCM by 100 mV at fs, 1.71 V, 85 C and took the
+source mirrors to 47 mV above saturation there (ota_op), while the PMOS
+cascode kept only 51 mV. Doubling the width of the input pair lowers its
+gate-source voltage and gave the source mirrors about 50 mV more at every
+corner, and a clamp device of twice the width (W = 24 um) lowered the
+ceiling enough to lift the cascode to 79 mV. The wider pair raised the
+unit's gm from 15.2 to 17.2 uS, so the degeneration resistor went from 57.01
+to 67.51 um to keep 15.2 uS (ota_ac, tt).
+
+Lower VBPC raised the unit's gm
+-------------------------------
+
+Lowering VBPC for the correction devices at ff_hot raised the unit's gm at
+tt from 15.20 to 16.07 uS (ota_ac). The PMOS copies are short (L = 0.35 um),
+so their current follows their drain-source voltage, and a lower cascode
+gate gives them more. The degeneration resistor, lengthened for the pair
+above, takes this back too.

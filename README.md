@@ -38,11 +38,11 @@ number of units.
 | Cell | Schematic | Layout | Contents |
 |---|---|---|---|
 | ota | cells/ota.spice | layout/ota.tcl | unit transconductor, 15 uS and about 35 uA at tt |
-| cmfb | cells/cmfb.spice | layout/cmfb.tcl | 1.3 Mohm res_high_po_0p35 sense divider bypassed by MIM, nfet_01v8_lvt error pair, diode that mirrors into the correction devices |
-| capbank | cells/capbank.spice | layout/capbank.tcl | fixed branch of 32 units and six binary branches of 1 to 32 units a side, all from one 4.84 um cap_mim_m3_1 unit, each branch with a series poly resistor and an nfet_01v8 switch to VSS, diode pull-downs on the bottom plates |
-| bias | cells/bias.spice | | VBN, VBNC, VBPC and VCM from IREF |
+| cmfb | cells/cmfb.spice | layout/cmfb.tcl | 1.3 Mohm res_high_po_0p35 sense divider bypassed by MIM, nfet_01v8_lvt error pair, diode loads with cross-coupled devices at 0.6 of their width, for about 12 dB more common-mode loop gain than plain diodes, the reference-side diode mirroring into the correction devices |
+| capbank | cells/capbank.spice | layout/capbank.tcl | fixed branch of 34 units and six binary branches of 1 to 32 units a side, all from one 4.84 um cap_mim_m3_1 unit, each branch with a series poly resistor and an nfet_01v8 switch to VSS, diode pull-downs on the bottom plates |
+| bias | cells/bias.spice | | VBN, VBNC, VBPC and VCM from IREF; VCM is a replica of the pair's gate-source voltage with a ceiling one PMOS threshold above VBPC, and leaves through a 0.6 MHz RC filter |
 | integrator | cells/integrator.spice | layout/integrator.tcl | 8 ota units, cmfb and capbank of one node; the cmfb output (vcmo) and the correction gates (vcmfb) are separate ports |
-| biquad | cells/biquad.spice | | two integrators, Gin and Gq, the cmfb wires and a 285 kohm damping resistor across node A |
+| biquad | cells/biquad.spice | | two integrators, Gin and Gq, the cmfb wires and a 170 kohm damping resistor across node A |
 | begif_filter | cells/begif_filter.spice | | bias and two biquads |
 
 ## Ports
@@ -84,19 +84,25 @@ resistor lengths), and the phase margin of its CMFB loop on the extracted
 netlist loaded as node A of its biquad (benches/loop.sp), 87.1 to 89.3 deg
 over the three corners at codes 0 and 63 in that run.
 
-Extracted coupling to the outputs (signoff extract, capacitance only):
+Extracted coupling to the outputs of the second cut (`signoff extract
+signoff/integrator.toml integrator`, capacitance only, summed over the
+coupling capacitors of build/extracted/integrator.spice):
 
 | From | To OUTP (fF) | To OUTN (fF) |
 |---|---|---|
-| VDD | 4.60 | 3.26 |
-| VBPC, which follows VDD | 21.08 | 19.37 |
-| VSS | 75.25 | 80.74 |
+| VDD | 5.30 | 3.42 |
+| VBPC, which follows VDD | 22.81 | 21.25 |
+| VSS | 72.44 | 78.11 |
 
 The extracted unit lags more than its schematic, because its diode, copy and
-mirror nodes carry their wiring. The ota_ac bench at tt reads 14.90 uS,
-40.3 mrad of lag at 10.7 MHz and 0.157 uS of output conductance on the
-extracted unit, against 15.18 uS, 25.5 mrad and 0.173 uS on the schematic.
-The damping resistor across node A of each biquad takes up the difference.
+mirror nodes carry their wiring. On the first cut the ota_ac bench at tt read
+40.3 mrad of lag at 10.7 MHz on the extracted unit against 25.5 mrad on the
+schematic. The second cut (NMOS mirrors at W = 2, L = 1 um, pair at twice the
+width, degeneration at 67.51 um) reads 15.21 uS, 34.7 mrad and 0.166 uS on
+the schematic (`signoff sim signoff/begif.toml ota_ac --corner tt`); its
+extracted unit was not run alone. The damping resistor across node A of each
+biquad takes up the lag of the wiring, and was shortened from 285 to
+170 kohm for the second cut.
 
 ## Results
 
@@ -183,27 +189,25 @@ The block benches below were run once at each corner and crossing with
 the outputs of one unit at VCM with its CMFB balanced and prints how far each
 device sits above its saturation voltage.
 
-| Margin above saturation (mV) | tt | ss_cold | ff_hot | ss 1.71 V 85 C | ff 1.89 V -40 C | ss, res and cap low | ff, res and cap high |
-|---|---|---|---|---|---|---|---|
-| pair | 880 | 667 | 1086 | 722 | 1032 | 761 | 989 |
-| source mirrors | 124 | 120 | 123 | 116 | 132 | 60 | 198 |
-| PMOS copy | 102 | 118 | 69 | 85 | 117 | 112 | 90 |
-| PMOS cascode | 272 | 283 | 280 | 103 | 453 | 254 | 277 |
-| NMOS copy | 153 | 134 | 156 | 192 | 119 | 169 | 140 |
-| NMOS cascode | 568 | 677 | 475 | 510 | 630 | 514 | 628 |
-| correction device | 71 | 99 | 29 | 80 | 63 | 99 | 43 |
+| Margin above saturation (mV) | tt | ss_cold | ff_hot | ss 1.71 V 85 C | ff 1.89 V -40 C | ss, res and cap low | ff, res and cap high | sf 1.71 V 85 C | sf 1.89 V -40 C | fs 1.71 V 85 C | fs 1.89 V -40 C |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pair | 876 | 652 | 1088 | 786 | 1019 | 756 | 986 | 720 | 778 | 1041 | 1043 |
+| source mirrors | 170 | 169 | 167 | 106 | 176 | 105 | 240 | 128 | 177 | 77 | 199 |
+| PMOS copy | 138 | 150 | 107 | 132 | 148 | 148 | 126 | 144 | 170 | 83 | 136 |
+| PMOS cascode | 239 | 251 | 243 | 137 | 420 | 223 | 244 | 192 | 495 | 79 | 306 |
+| NMOS copy | 144 | 128 | 145 | 186 | 110 | 162 | 129 | 157 | 129 | 151 | 122 |
+| NMOS cascode | 562 | 674 | 468 | 431 | 631 | 505 | 622 | 427 | 620 | 416 | 705 |
+| correction device | 122 | 143 | 84 | 139 | 111 | 148 | 95 | 148 | 164 | 64 | 97 |
+| VCM (mV) | 980 | 1004 | 953 | 943 | 952 | 934 | 1031 | 906 | 948 | 913 | 1041 |
 
-The correction device, the PMOS copy at ff_hot and the source mirrors with
-res and cap low stay under 100 mV. At 1.71 V and 85 C the PMOS copy and
-cascode share about 190 mV of margin, and VBPC sets the split. A VBPC
-100 mV lower lifts the copy and the correction device above 100 mV at the
-three corners but leaves the cascode at 42 mV at the slow-hot crossing. A
-correction device of twice the width, with cmfb loads to match, reaches
-109 mV at ff_hot but widens the trimmed bandwidth at the slow-hot crossing
-from 1.0 to 1.17 MHz (bandwidth bench, schematic). The source mirrors follow
-VCM, which the replica sets from a poly resistor, so they lose margin when
-the resistor is low and the transistors slow. Both sizes stay, and the
-devices remain saturated at every corner and crossing.
+The smallest margin is 64 mV, on the correction device at fs, 1.71 V, 85 C,
+where slow PMOS devices need the most room. There the VCM ceiling of the bias
+block (one PMOS threshold above VBPC) takes VCM 130 mV under the level that
+the pair replica alone would give, and the pair at twice its first width
+keeps the source mirrors 77 mV above saturation under that lower VCM. At tt
+the ceiling moves VCM by 7 mV. These runs are `signoff sim` of the ota_op
+bench on the schematic unit with `signoff/begif.toml`, `benches/crossings.toml`
+and `benches/skewed.toml`.
 
 ### Skewed process corners
 
@@ -339,9 +343,11 @@ the block benches at every corner and `make crossings` the shortest benches at
 the crossings of the specification's ranges (slow and hot at 1.71 V, fast and
 cold at 1.89 V, and the passive corners against the transistor ones);
 `signoff sim benches/skewed.toml tone` runs the power-up tone at the skewed
-process corners, `make drift` reads the model and the transistors at -40 and
-85 C, and `make datasheet-plots` redraws the datasheet's plots after a whole
-sign-off run. None of these is part of CI.
+process corners (`... trim` the trimmed filter there), `make drift` reads
+the model and the transistors at -40 and 85 C, `make mismatch` reads supply
+rejection over 60 mismatch samples of seed 1070 (below), and
+`make datasheet-plots` redraws the datasheet's plots after a whole sign-off
+run. None of these is part of CI.
 
 The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3
 with numpy, scipy, pytest and matplotlib (`.ci/run` installs the Python
