@@ -26,7 +26,7 @@ Block diagram
 Every integrating node is one integrator: eight unit transconductors in
 parallel, a common-mode feedback amplifier that senses the node through
 1.3 Mohm poly resistors, and a trim bank. The input (Gin) and damping (Gq)
-transconductors of each biquad are one unit each, and a 285 kohm poly
+transconductors of each biquad are one unit each, and a 170 kohm poly
 resistor across node A adds damping for the excess phase of the units. The
 unit transconductor is a degenerated pair whose sources are fed by their own
 current mirrors, with a double current copy so that the two outputs carry
@@ -117,85 +117,85 @@ value over the three.
      - Bench, corner
    * - Centre frequency after trim (geometric mean of the -3 dB edges)
      - 10.5395 to 10.8605 MHz
-     - 10.662 to 10.702 MHz
+     - 10.669 to 10.693 MHz
      - extracted
      - trim, all three
    * - -3 dB bandwidth after trim
      - 0.7 to 1.0 MHz
-     - 0.815 to 0.933 MHz
+     - 0.809 to 0.958 MHz
      - extracted
      - trim, all three
    * - Gain after trim, 10.6 and 10.8 MHz tones
      - -4 to 4 dB
-     - -1.01 to 1.00 dB
+     - -2.05 to 0.84 dB
      - extracted
      - trim, all three
    * - Gain at 10.7 MHz from power-up at code 23
      - -3 to 3 dB
-     - -0.01 dB
+     - -0.35 dB
      - extracted
      - tone, tt
    * - IM3, tones at 10.6 and 10.8 MHz, 100 mVpp each
      - at most -32 dBc
-     - -43.1 to -36.4 dBc
+     - -45.2 to -40.2 dBc
      - extracted
      - trim, all three
    * - Attenuation at 12.7 MHz below the centre, after trim
      - at least 18 dB (stretch)
-     - 17.4 to 19.6 dB, missed at ss_cold
+     - 17.2 to 19.6 dB, missed at ss_cold
      - model
      - model, all three
    * - Input-referred noise, 9.7 to 11.7 MHz, at 85 C
      - at most 300 uVrms (stretch)
-     - 1227 uVrms, missed
+     - 1188 uVrms, missed
      - extracted, .noise estimate
      - noise, tt at 85 C
    * - Supply rejection of 10.7 MHz ripple through 1 ohm and 3 nH, worst of
        20 mismatch samples
      - at least 30 dB
-     - 23.9 dB, missed
+     - 24.8 dB, missed
      - extracted
      - psrr, tt
    * - Output offset over 20 mismatch samples
      -
-     - 58.1 mV worst, 19.1 mV rms
+     - 27.5 mV worst, 16.0 mV rms
      - extracted
      - psrr, tt
    * - Supply current
      - at most 2.0 mA
-     - 1.289 mA
+     - 1.321 mA
      - extracted
      - tone, tt
    * - Phase margin of each CMFB loop, codes 0 and 63
      - at least 50 deg
-     - 86.4 to 89.6 deg
+     - 73.5 to 85.3 deg
      - extracted
      - cmfb, all three
    * - Common mode 10 us after the supply ramp, from VCM
      - at most 50 mV
-     - 10.0 to 25.6 mV
+     - 0.6 to 7.6 mV
      - extracted
      - tone, all three
    * - Trim range, centre rise from code 23 to code 0
      - at least 30%
-     - 46.0 to 49.5%
+     - 43.5 to 47.0%
      - extracted
      - range, all three
    * - Trim range, centre fall from code 23 to code 63
      - at least 30%
-     - 35.7 to 36.7%
+     - 34.8 to 35.9%
      - extracted
      - range, all three
    * - Bandwidth after trim, ss at 1.71 V and 85 C, resistors and capacitors
        high
      - 0.7 to 1.0 MHz
-     - 0.977 MHz
+     - 0.911 MHz
      - extracted
      - bandwidth
    * - Bandwidth after trim, ff at 1.89 V and -40 C, resistors and
        capacitors low
      - 0.7 to 1.0 MHz
-     - 0.829 MHz
+     - 0.835 MHz
      - extracted
      - bandwidth
    * - Centre frequency at code 23, model against transistors
@@ -213,13 +213,13 @@ value over the three.
 The transistor figures are those of the sign-off run of `signoff run
 signoff/begif.toml` in a clean-clone CI run, and the model figures are those
 of its model bench. Supply rejection, the noise and the attenuation at
-ss_cold are missed, and the first stands open in signoff/pending. The figures hold at the three corners above and at the
-crossings named in the table. At the skewed process corners, run once outside
-CI, the filter does not meet them everywhere: at fs, 1.71 V and 85 C the slow
-PMOS devices leave saturation and the trimmed filter reads 1.445 MHz of
-bandwidth and -9.3 dB of gain, at fs, 1.89 V and -40 C IM3 reaches
--30.8 dBc, and the common mode 10 us after power-up reads 52 to 71 mV at all
-four skewed crossings. The plots
+ss_cold are missed, and the first stands open in signoff/pending. The figures
+hold at the three corners above and at the crossings named in the table. At
+the skewed process corners (sf and fs, at 1.71 V and 85 C and at 1.89 V and
+-40 C), run once outside CI on the extracted integrator, the trimmed filter
+reads 10.620 to 10.695 MHz, 0.772 to 0.986 MHz of bandwidth, -2.65 to
+1.69 dB and -34.0 dBc of IM3 at worst (fs, 1.89 V, -40 C), and the common
+mode 10 us after power-up lies within 22 mV of VCM. The plots
 below are drawn by begif/plot.py (`make datasheet-plots`) from the same
 sign-off run and from the codes bench at the three corners, and the layout
 by `make layout-plot`.
@@ -231,7 +231,7 @@ Centre frequency and trim
    :alt: response after trim at the three corners
 
 The response above is the AC run of the trim bench at the searched code of
-each corner (codes 24 at tt, 6 at ss_cold and 44 at ff_hot), on the extracted
+each corner (codes 23 at tt, 4 at ss_cold and 44 at ff_hot), on the extracted
 integrator.
 
 .. image:: centre_code.png
@@ -276,8 +276,10 @@ Trim yield
 
 The model bench generates 1000 dies at each corner from a fixed seed. A die
 moves the gm of each of the four integrators by its own normal draw of
-3.82%, twice the 1.91% spread of the centre over the 20 mismatch samples of
-the psrr bench, because the centre follows the mean gm of four integrators.
+3.82%, twice the 1.91% spread of the centre that the first cut showed over
+the 20 mismatch samples of the psrr bench, because the centre follows the
+mean gm of four integrators. The second cut spreads the centre by 1.15%
+over the samples of the sign-off run, so the draw is kept as a margin.
 Supply and temperature stay at the corner's values, since a die is trimmed
 and read at the same supply and temperature. Each comparison of the search is
 off by a uniform error of up to 0.1 dB.
@@ -294,26 +296,26 @@ off by a uniform error of up to 0.1 dB.
      - Error after trim, worst
      - Error after trim, spread
    * - tt
-     - 99.0%
-     - 24
-     - +7.6%
+     - 99.4%
+     - 23
+     - -6.4%
      - 2.0%
-     - -2.35%
+     - -1.86%
      - 0.48%
    * - ss_cold
-     - 99.4%
-     - 6
-     - -29.3%
+     - 99.6%
+     - 4
+     - -31.2%
      - 1.5%
-     - -2.60%
-     - 0.60%
+     - -2.05%
+     - 0.59%
    * - ff_hot
-     - 99.4%
+     - 99.3%
      - 44
-     - +37.4%
-     - 2.6%
-     - -2.25%
-     - 0.40%
+     - +36.3%
+     - 2.5%
+     - -2.14%
+     - 0.39%
 
 Errors are against 10.7 MHz, and the spread is one standard deviation. Every
 miss lies below the row. The misses are dies whose two biquads are tuned
@@ -324,16 +326,17 @@ its four gm draws, its code and its centre before and after trim.
 About tt, a second set of 1000 dies spreads every gm uniformly by 0.82 to
 1.18 and the capacitance by 0.885 to 1.115, a range of the centre (0.74 to
 1.33 times typical) that covers the three corners and the slow-hot and
-fast-cold crossings, with the same mismatch. Of these, 98.9% meet the row.
-Four of the 11 misses sit at code 15, where the step to code 16 is wider
+fast-cold crossings, with the same mismatch. Of these, 98.6% meet the row.
+Three of the 14 misses sit at code 15, where the step to code 16 is wider
 than the row.
 
 Drift after trim
 ~~~~~~~~~~~~~~~~
 
 A die trimmed at 27 C keeps its code when the temperature changes. At tt the
-search returns code 24, and the centre at that code reads as follows (model
-bench and codes bench at tt, taken to -40 and 85 C with `make drift`):
+search returns code 23, and the centre at that code reads as follows (model
+bench at tt from the sign-off run, and model and codes benches taken to -40
+and 85 C with `make drift`):
 
 .. list-table::
    :header-rows: 1
@@ -344,23 +347,24 @@ bench and codes bench at tt, taken to -40 and 85 C with `make drift`):
      - Transistors
      - Change from 27 C, transistors
    * - -40 C
-     - 10.485 MHz
-     - 10.482 MHz
-     - -1.68%
+     - 10.285 MHz
+     - 10.296 MHz
+     - -3.50%
    * - 27 C
-     - 10.673 MHz
-     - 10.661 MHz
+     - 10.658 MHz
+     - 10.669 MHz
      -
    * - 85 C
-     - 10.525 MHz
-     - 10.506 MHz
-     - -1.45%
+     - 10.690 MHz
+     - 10.702 MHz
+     - +0.31%
 
-The centre peaks near room temperature and falls by about 0.025% per kelvin
-towards either end, so the drift is not monotonic and its sign depends on the
-temperature at the last trim. The trimmed centre lies within 0.6% of an edge
-of the centre-frequency row at worst, so the baseband should trim again when
-the die temperature has moved by more than 20 K since the last trim.
+The centre falls by about 0.05% per kelvin below 27 C and rises by about
+0.005% per kelvin above it. A die trimmed to the low end of its window
+(10.7 MHz less 0.85%) keeps 0.65% to the lower edge of the centre-frequency
+row, so the baseband should trim again when the die has cooled by more than
+10 K since the last trim. Warming within the temperature range needs no new
+trim.
 
 Model
 -----
@@ -400,33 +404,33 @@ the sign-off run supplies:
      - ss_cold
      - ff_hot
    * - Node A capacitance
-     - 1.757 pF
-     - 1.990 pF
-     - 1.544 pF
+     - 1.817 pF
+     - 2.058 pF
+     - 1.596 pF
    * - Node A conductance (damping, units, sense)
-     - 21.63 uS
-     - 19.36 uS
-     - 24.04 uS
+     - 24.03 uS
+     - 21.41 uS
+     - 26.87 uS
    * - Node B capacitance
-     - 1.736 pF
-     - 1.967 pF
-     - 1.526 pF
+     - 1.798 pF
+     - 2.037 pF
+     - 1.580 pF
    * - Node B conductance
-     - 2.62 uS
-     - 2.62 uS
-     - 2.84 uS
+     - 2.64 uS
+     - 2.73 uS
+     - 2.76 uS
    * - Integrator gm (eight units)
-     - 119.3 uS
-     - 100.1 uS
-     - 133.9 uS
+     - 121.2 uS
+     - 100.8 uS
+     - 137.6 uS
    * - Integrator lag
-     - 40.4 mrad
-     - 36.7 mrad
-     - 42.9 mrad
+     - 47.3 mrad
+     - 44.3 mrad
+     - 50.0 mrad
    * - Input unit gm
      - 15.20 uS
-     - 13.15 uS
-     - 17.01 uS
+     - 12.91 uS
+     - 17.29 uS
    * - Bank bit 0 capacitance
      - 21.7 fF
      - 25.4 fF
@@ -436,24 +440,25 @@ the sign-off run supplies:
      - 928.5 fF
      - 692.2 fF
    * - Bank bit 5 lead conductance
-     - 0.557 uS
-     - 0.786 uS
+     - 0.556 uS
+     - 0.785 uS
      - 0.389 uS
    * - Unit gm curve, g1
-     - 15.18 uS
-     - 13.16 uS
-     - 16.96 uS
+     - 15.20 uS
+     - 12.93 uS
+     - 17.27 uS
    * - Unit gm curve, g3
-     - -1.92 uA/V^3
-     - -2.17 uA/V^3
-     - -1.67 uA/V^3
+     - -1.45 uA/V^3
+     - -1.54 uA/V^3
+     - -1.52 uA/V^3
 
-The model's IM3 reads -42.6, -43.0 and -43.7 dBc at the three corners,
-against -38.9, -36.4 and -43.1 dBc from the transistors. The model takes
+The model's IM3 reads -46.2, -47.5 and -45.1 dBc at the three corners,
+against -42.5, -40.2 and -45.2 dBc from the transistors. The model takes
 distortion from the static gm curve alone, so it leaves out what the output
 swing and the units' internal poles add, which grows at ss_cold. The
 transistor figure is the one that the IM3 row judges. The model's noise at
-85 C (tt) is 1219 uVrms, against 1227 uVrms from .noise on the whole filter.
+85 C (tt, `make drift`) is 1191 uVrms, against 1188 uVrms from .noise on the
+whole filter in the sign-off run.
 
 Layout
 ------

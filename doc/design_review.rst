@@ -9,8 +9,8 @@ DR-11 from a second reading of the plan against the specification, and
 DR-12 to DR-18 from a review of the landed schematic before the integrator
 was drawn. U-1 to U-4 come from a review of the plan for the second cut of
 the unit, and U-5 to U-9 from a review of the changed bias and CMFB cells
-before the CMFB was redrawn, by a reviewer who had the specification, the
-plan and the proposed netlists and worked the cases on a one-node deck of
+before the CMFB was redrawn. That review had the specification, the plan
+and the proposed netlists only, and worked its cases on a one-node deck of
 its own.
 
 .. list-table::
@@ -83,9 +83,9 @@ its own.
      - The datasheet states the drift and when to trim again; the model
        records a trim at 27 C read at -40 and 85 C.
      - make drift (model bench at tt at -40 and 85 C). The drift is far
-       smaller than the case assumed and falls on both sides of 27 C: a die
-       trimmed at 27 C to code 24 reads -1.8% at -40 C and -1.4% at 85 C
-       on the model. The datasheet gives when to trim again.
+       smaller than the case assumed: a die
+       trimmed at 27 C to code 23 reads -3.5% at -40 C and +0.3% at 85 C
+       on the transistors. The datasheet gives when to trim again.
    * - DR-8
      - medium
      - Attenuation and noise taken at code 23 at other corners read the
@@ -132,8 +132,8 @@ its own.
        were 39.7 to 159.4 um long.
      - Every branch is built from repeated unit capacitors of 4.84 x 4.84 um
        (1 to 32 units a bit), and the two sides of the bank are mirror images
-       with a ring of dummy units. The fixed branch is 32 units, sized against
-       the extracted wiring.
+       with a ring of dummy units. The fixed branch is 34 units, sized against
+       the extracted wiring of the second cut.
      - drc and lvs of signoff/integrator.toml; range bench and both
        bandwidth crossings (README).
    * - DR-13
@@ -175,9 +175,9 @@ its own.
        and VSS on symmetric trunks, vbpc runs between the two output straps
        of every unit, and a second VBPC bypass capacitor was added after AC
        runs of the worst sample showed VBPC to be the cheapest path. The row
-       still misses in one sample with the extracted integrator (23.9 dB),
-       where the ripple is converted by the mismatch of the second biquad's
-       units, and stays in signoff/pending.
+       still misses in one sample with the extracted integrator (23.9 dB on
+       the first cut, 24.8 dB on the second), where the ripple is converted
+       by the mismatch of the units, and stays in signoff/pending (U-1).
      - supply_rejection row (psrr bench, 20 samples, extracted integrator);
        extracted couplings in the README; the attempts in
        doc/failures.rst.

@@ -245,8 +245,10 @@ supply ramp at 59 mV (sf, 1.71 V, 85 C), 71 mV (sf, 1.89 V, -40 C), 52 mV
 startup row's 50 mV, while the locked corners read at most 26 mV. With one
 device type fast and the other slow, the PMOS copies and the NMOS mirror of
 each unit no longer balance, and the CMFB loop of about 25 dB DC gain leaves
-a few per cent of that imbalance. The cure is more DC gain in the CMFB, which
-changes the drawn amplifier, so the case stays in signoff/pending.
+a few per cent of that imbalance. The CMFB loads were redrawn with
+cross-coupled devices at 0.6 of the diode width, which raises the DC loop
+gain by about 12 dB, and the same bench now reads 13 to 22 mV at the four
+crossings.
 
 Bank step at the major carry
 ----------------------------
@@ -257,7 +259,7 @@ moves the centre by about 2.1%, wider than the 1.5% that the search leaves
 above its decision point. The small branches lose a larger share of their
 capacitance to the parasitic of their bottom plate, which is mostly the gate
 of the diode pull-down (W = 0.42, L = 2 um) and is the same in every branch.
-About a typical die this costs little (hit_pct 99.0%), but 4 of the 11 misses
+About a typical die this costs little (hit_pct 99.4%), but 3 of the 14 misses
 of the global spread sit at code 15. A pull-down of L = 0.5 um has a quarter
 of the gate area, which by estimate (not simulated) cuts the step to about
 1.2 units. It is a redraw of the bank, and the yield rows are met, so the
@@ -287,9 +289,11 @@ PMOS copy: slow PMOS devices need more source-gate and saturation voltage
 than the 0.67 V that VCM leaves them at 1.71 V, while the NMOS cascode keeps
 543 mV. At fs, 1.89 V and -40 C it trims to code 30 with -30.8 dBc of IM3,
 past the specification's -32 dBc. Both need the output common mode or VCM
-to follow the balance of the two device types, which changes the replica
-and the CMFB, so the cases are listed in signoff/pending with the startup
-case of the same corners.
+to follow the balance of the two device types. The second cut gives VCM a
+ceiling from the PMOS stack and doubles the pair's width (see "Source
+mirrors short of room under a lower VCM"), and with the stronger CMFB the
+trim bench now reads 0.915 MHz, -1.71 dB and -67.9 dBc at fs, 1.71 V, 85 C
+and -34.0 dBc at fs, 1.89 V, -40 C (table in the README).
 
 Ripple budget in the filter
 ---------------------------
@@ -402,3 +406,12 @@ tt from 15.20 to 16.07 uS (ota_ac). The PMOS copies are short (L = 0.35 um),
 so their current follows their drain-source voltage, and a lower cascode
 gate gives them more. The degeneration resistor, lengthened for the pair
 above, takes this back too.
+
+Cold drift after trim doubled
+-----------------------------
+
+With the second cut, a die trimmed at 27 C to code 23 reads 3.5% low at
+-40 C on the transistors (`make drift`), against 1.7% on the first cut, while
+at 85 C it moves by +0.3% instead of -1.4%. The cause was not traced in this
+revision. The datasheet's rule for a new trim follows the new figures (after
+10 K of cooling), and no row of the specification judges the drift.

@@ -81,7 +81,7 @@ never committed. `make layout-plot` draws the picture above from that GDS
 with KLayout. signoff/integrator.toml signs the drawn cell off on its own:
 KLayout and Magic DRC with zero errors, LVS matched (device names, sizes and
 resistor lengths), and the phase margin of its CMFB loop on the extracted
-netlist loaded as node A of its biquad (benches/loop.sp), 87.1 to 89.3 deg
+netlist loaded as node A of its biquad (benches/loop.sp), 72.9 to 84.7 deg
 over the three corners at codes 0 and 63 in that run.
 
 Extracted coupling to the outputs of the second cut (`signoff extract
@@ -115,39 +115,54 @@ cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). Where a row holds
 at every corner the worst corner is given. signoff's own table calls these
 figures "on the schematic", because bias, Gin, Gq and the biquad wiring stay
 schematic in signoff/begif.toml, but its netlist holds the flat extracted
-integrator with its 1447 wiring capacitors, so they are marked extracted
+integrator with its 1455 wiring capacitors, so they are marked extracted
 here. Model figures come from the model bench of the same run.
 
 | Row | Specification's limit | Result | Source | Bench, corner |
 |---|---|---|---|---|
-| Centre frequency after trim | 10.5395 to 10.8605 MHz | 10.662 to 10.702 MHz | extracted | trim, all three |
-| -3 dB bandwidth after trim | 0.7 to 1.0 MHz | 0.815 to 0.933 MHz | extracted | trim, all three |
-| IM3, 10.6 and 10.8 MHz at 100 mVpp each | at most -32 dBc | -36.4 dBc | extracted | trim, ss_cold |
-| Gain after trim (function) | -4 to 4 dB | -1.01 to 1.00 dB | extracted | trim, all three |
-| CMFB phase margin, 4 loops at codes 0 and 63 | at least 50 deg | 86.4 deg | extracted | cmfb, ss_cold |
-| Supply rejection, worst of 20 mismatch samples | at least 30 dB | 23.9 dB, missed (pending) | extracted | psrr, tt sample 4 |
-| Supply current | at most 2.0 mA | 1.289 mA | extracted | tone, tt |
-| Gain at 10.7 MHz from power-up, code 23 (function_typical) | -3 to 3 dB | -0.01 dB | extracted | tone, tt |
-| Common mode 10 us after the supply ramp (startup) | at most 50 mV | 25.6 mV | extracted | tone, ff_hot |
-| Trim range up, code 23 to 0 | at least 30% | 46.0% | extracted | range, ff_hot |
-| Trim range down, code 23 to 63 | at least 30% | 35.7% | extracted | range, ff_hot |
-| Bandwidth after trim, slow and hot crossing (project row) | 0.7 to 1.0 MHz | 0.977 MHz | extracted | bandwidth, ss_cold at 85 C |
-| Bandwidth after trim, fast and cold crossing (project row) | 0.7 to 1.0 MHz | 0.829 MHz | extracted | bandwidth, ff_hot at -40 C |
-| Input-referred noise, 9.7 to 11.7 MHz, a .noise estimate (stretch) | at most 300 uVrms | 1227 uVrms, missed | extracted | noise, tt at 85 C |
-| CMFB phase margin of the drawn integrator alone, codes 0 and 63 | at least 50 deg | 87.1 deg | extracted | loop (signoff/integrator.toml), ss_cold |
+| Centre frequency after trim | 10.5395 to 10.8605 MHz | 10.669 to 10.693 MHz | extracted | trim, all three |
+| -3 dB bandwidth after trim | 0.7 to 1.0 MHz | 0.809 to 0.958 MHz | extracted | trim, all three |
+| IM3, 10.6 and 10.8 MHz at 100 mVpp each | at most -32 dBc | -40.2 dBc | extracted | trim, ss_cold |
+| Gain after trim (function) | -4 to 4 dB | -2.05 to 0.84 dB | extracted | trim, all three |
+| CMFB phase margin, 4 loops at codes 0 and 63 | at least 50 deg | 73.5 deg | extracted | cmfb, ff_hot |
+| Supply rejection, worst of 20 mismatch samples | at least 30 dB | 24.8 dB, missed (pending) | extracted | psrr, tt sample 18 |
+| Supply current | at most 2.0 mA | 1.321 mA | extracted | tone, tt |
+| Gain at 10.7 MHz from power-up, code 23 (function_typical) | -3 to 3 dB | -0.35 dB | extracted | tone, tt |
+| Common mode 10 us after the supply ramp (startup) | at most 50 mV | 7.6 mV | extracted | tone, ss_cold |
+| Trim range up, code 23 to 0 | at least 30% | 43.5% | extracted | range, ff_hot |
+| Trim range down, code 23 to 63 | at least 30% | 34.8% | extracted | range, ff_hot |
+| Bandwidth after trim, slow and hot crossing (project row) | 0.7 to 1.0 MHz | 0.911 MHz | extracted | bandwidth, ss_cold at 85 C |
+| Bandwidth after trim, fast and cold crossing (project row) | 0.7 to 1.0 MHz | 0.835 MHz | extracted | bandwidth, ff_hot at -40 C |
+| Input-referred noise, 9.7 to 11.7 MHz, a .noise estimate (stretch) | at most 300 uVrms | 1188 uVrms, missed | extracted | noise, tt at 85 C |
+| CMFB phase margin of the drawn integrator alone, codes 0 and 63 | at least 50 deg | 72.9 deg | extracted | loop (signoff/integrator.toml), ff_hot |
 | DRC (KLayout deck and Magic) and LVS of the drawn integrator | zero errors, match | 0 errors, matched | layout | signoff/integrator.toml |
-| Model centre at code 23 against the transistors (model_agreement) | at most 1% | 0.03 to 0.20% | model | model, all three |
-| Model dies whose searched code meets the centre row (trim_yield) | at least 95% | 99.0 to 99.4% | model | model, all three |
-| Attenuation at 12.7 MHz below the centre, after trim (stretch) | at least 18 dB | 17.4 dB at ss_cold, missed; 19.3 at tt, 19.6 at ff_hot | model | model, all three |
+| Model centre at code 23 against the transistors (model_agreement) | at most 1% | 0.06 to 0.12% | model | model, all three |
+| Model dies whose searched code meets the centre row (trim_yield) | at least 95% | 99.3 to 99.6% | model | model, all three |
+| Attenuation at 12.7 MHz below the centre, after trim (stretch) | at least 18 dB | 17.2 dB at ss_cold, missed; 19.1 at tt, 19.6 at ff_hot | model | model, all three |
 
 The datasheet, `doc/datasheet.rst`, gives the same figures as a reference
 for integrators, with the trim procedure, the trim yield over model dies and
 the drift after trim.
 
-The trim bench searched code 24 at tt (untrimmed centre 10.861 MHz),
-code 6 at ss_cold (8.065 MHz untrimmed) and code 44 at ff_hot
-(13.836 MHz untrimmed), each by six two-tone transients on the extracted
-integrator.
+The trim bench searched code 23 at tt (untrimmed centre 10.669 MHz),
+code 4 at ss_cold (7.848 MHz untrimmed) and code 44 at ff_hot
+(13.757 MHz untrimmed), each by six two-tone transients on the extracted
+integrator. The supply rejection of every sample of that run, in dB, is
+33.13, 34.55, 30.65, 35.27, 38.32, 39.16, 41.01, 33.43, 32.83, 38.64, 34.31,
+39.85, 30.01, 31.88, 36.67, 36.24, 35.17, 24.83, 38.62 and 36.83 for samples
+1 to 20 (median 35.22 dB), against 44.72, 37.53, 42.77, 23.93, 36.27, 34.14,
+38.29, 32.84, 41.89, 40.88, 34.67, 40.43, 35.17, 34.39, 36.39, 37.66, 38.46,
+31.59, 39.97 and 34.97 dB (median 36.96 dB) for the first cut. Every change
+of the netlist redraws the samples, so the two lists compare as
+distributions, not sample by sample.
+
+`make mismatch` runs the same bench over 60 samples of seed 1070
+(`signoff sim signoff/begif.toml psrr --corner tt --samples 60 --seed 1070`,
+then `python3 -m begif.mismatch build/mismatch/spec/values.csv`). On this
+revision it reads a worst of 27.17 dB, a median of 36.82 dB, and 5 samples
+under 30 dB (27.17, 27.73, 29.18, 29.20 and 29.94 dB), so the row is missed
+there too. The first cut read 27.8 dB, 35.9 dB and 8 samples on 60 samples
+of another seed.
 
 ### Centre frequency shift from the schematic
 
@@ -157,12 +172,13 @@ integrator, because extraction supplies them):
 
 | Corner | Schematic f0 (MHz) | Extracted f0 (MHz) | Shift | Trimmed code, extracted |
 |---|---|---|---|---|
-| tt | 12.740 | 10.862 | -14.7% | 24 |
-| ss_cold | 9.620 | 8.065 | -16.2% | 6 |
-| ff_hot | 16.525 | 13.835 | -16.3% | 44 |
+| tt | 12.327 | 10.669 | -13.4% | 23 |
+| ss_cold | 9.100 | 7.848 | -13.8% | 4 |
+| ff_hot | 16.256 | 13.758 | -15.4% | 44 |
 
-The fixed branch of the bank is sized for the extracted integrator, so a
-typical die centres near code 23 only with the extracted wiring. The trim
+The fixed branch of the bank (34 units) is sized for the extracted
+integrator, so a typical die centres near code 23 only with the extracted
+wiring. The extracted column is the range bench of the sign-off run. The trim
 bench shows the same shift, because it takes the integrator from the sign-off
 netlist: its untrimmed centres at code 23 are those of the extracted column.
 
@@ -171,9 +187,12 @@ netlist: its untrimmed centres at code 23 are those of the extracted column.
 The cmfb bench opens each loop in the biquad, between the integrator's cmfb
 output and the correction gates, and combines a voltage and a current
 injection there, so the loading of both sides stays. At tt, on the extracted
-integrator, the four loops of the first biquad were also measured once with
-an ideal inductor and capacitor at the same break, which takes the correction
-gates off the cmfb diode:
+integrator of the first cut (plain diode loads in the CMFB), the four loops
+of the first biquad were also measured once with an ideal inductor and
+capacitor at the same break, which takes the correction gates off the cmfb
+diode. This comparison was not rerun for the cross-coupled loads, whose
+loops cross over at 4.6 to 12.9 MHz at tt with 38 dB of gain at 1 kHz
+(cmfb bench of the sign-off run).
 
 | Loop, code | Voltage and current injection | Ideal L and C |
 |---|---|---|
@@ -213,28 +232,30 @@ and `benches/skewed.toml`.
 
 The tone and trim benches ran once at sf and fs at two crossings of supply
 and temperature (`signoff sim benches/skewed.toml tone` and `... trim`,
-extracted integrator, outside CI).
+extracted integrator, outside CI), on the design of this revision. The tone
+run at fs, 1.71 V, 85 C was made before the fixed branch of the bank grew
+from 32 to 34 units, which does not move the common mode or the current.
 
 | Corner | Common mode 10 us after power-up | Supply current | Trimmed code | Centre after trim | Bandwidth after trim | Gain after trim | IM3 |
 |---|---|---|---|---|---|---|---|
-| sf, 1.71 V, 85 C | 59.0 mV | 1.41 mA | 21 | 10.691 MHz | 0.886 MHz | -0.74 dB | -59.7 dBc |
-| sf, 1.89 V, -40 C | 70.9 mV | 1.08 mA | 17 | 10.769 MHz | 0.966 MHz | -1.73 dB | -39.5 dBc |
-| fs, 1.71 V, 85 C | 52.4 mV | 1.51 mA | 23 | 10.693 MHz | 1.445 MHz | -9.26 dB | -59.9 dBc |
-| fs, 1.89 V, -40 C | 68.5 mV | 1.11 mA | 30 | 10.655 MHz | 0.762 MHz | 2.22 dB | -30.8 dBc |
+| sf, 1.71 V, 85 C | 20.0 mV | 1.46 mA | 20 | 10.620 MHz | 0.914 MHz | -1.83 dB | -64.8 dBc |
+| sf, 1.89 V, -40 C | 21.8 mV | 1.12 mA | 15 | 10.681 MHz | 0.986 MHz | -2.65 dB | -43.3 dBc |
+| fs, 1.71 V, 85 C | 19.8 mV | 1.52 mA | 27 | 10.631 MHz | 0.915 MHz | -1.71 dB | -67.9 dBc |
+| fs, 1.89 V, -40 C | 13.1 mV | 1.13 mA | 27 | 10.695 MHz | 0.772 MHz | 1.69 dB | -34.0 dBc |
 
-All four exceed the startup row's 50 mV. At fs, 1.71 V and 85 C the slow
-PMOS devices run out of headroom: ota_op (schematic unit) reads -3 mV on the PMOS cascode,
--9 mV on the correction device and 27 mV on the PMOS copy, so the units lose
-their output resistance and the trimmed filter reads 1.445 MHz of bandwidth
-and -9.3 dB. At fs, 1.89 V and -40 C IM3 reads -30.8 dBc, past the
-specification's -32 dBc. The sf corners meet the bandwidth, gain and IM3
-rows. Every failing case is listed in signoff/pending.
+Every skewed crossing meets the centre, bandwidth, gain, IM3 and startup
+rows. The first cut missed three of them here: the common mode read 52 to
+71 mV, the PMOS stack left saturation at fs, 1.71 V, 85 C (1.445 MHz and
+-9.3 dB after trim), and IM3 at fs, 1.89 V, -40 C read -30.8 dBc. The CMFB
+loads with cross-coupled devices, the VCM ceiling and the wider pair
+(ota_op above) are the fixes. The bandwidth at sf, 1.89 V, -40 C has the
+least room, 14 kHz under the row's 1.0 MHz.
 
 ![AC response at code 23, tt](doc/ac_response.png)
 
 The AC response above is generated by `make sim` (ac bench, extracted
 integrator, and begif/plot.py) and committed with them. It reads a centre of
-10.862 MHz, 0.845 MHz of bandwidth and 0.74 dB at code 23.
+10.669 MHz, 0.853 MHz of bandwidth and 0.00 dB at code 23.
 
 ## Model
 
@@ -259,44 +280,46 @@ corner (exact comparisons) and on 1000 generated dies (`begif/dies.py`, seed
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Centre at code 23, model (MHz) | 10.865 | 8.053 | 13.865 |
-| Centre at code 23, transistors (MHz) | 10.861 | 8.065 | 13.836 |
-| f0_error_pct | 0.033 | 0.142 | 0.205 |
-| Searched code, model / trim bench on transistors | 24 / 24 | 6 / 6 | 44 / 44 |
-| Centre after trim, model (MHz) | 10.673 | 10.704 | 10.702 |
-| Bandwidth after trim, model (MHz) | 0.835 | 0.937 | 0.809 |
-| Attenuation at 12.7 MHz, model (dB) | 19.3 | 17.4 | 19.6 |
-| IM3 after trim, model / transistors (dBc) | -42.6 / -38.9 | -43.0 / -36.4 | -43.7 / -43.1 |
-| Input-referred noise, model at 27 C (uVrms, .noise estimate) | 1072 | 1093 | 1061 |
-| hit_pct, 1000 mismatch dies | 99.0 | 99.4 | 99.4 |
-| Error at code 23 over the dies, worst / spread (%) | +7.6 / 2.0 | -29.3 / 1.5 | +37.4 / 2.6 |
-| Error after trim over the dies, worst / spread (%) | -2.35 / 0.48 | -2.60 / 0.60 | -2.25 / 0.40 |
+| Centre at code 23, model (MHz) | 10.658 | 7.838 | 13.749 |
+| Centre at code 23, transistors (MHz) | 10.669 | 7.848 | 13.757 |
+| f0_error_pct | 0.107 | 0.122 | 0.064 |
+| Searched code, model / trim bench on transistors | 23 / 23 | 4 / 4 | 44 / 44 |
+| Centre after trim, model (MHz) | 10.658 | 10.678 | 10.700 |
+| Bandwidth after trim, model (MHz) | 0.853 | 0.961 | 0.811 |
+| Attenuation at 12.7 MHz, model (dB) | 19.1 | 17.2 | 19.6 |
+| IM3 after trim, model / transistors (dBc) | -46.2 / -42.5 | -47.5 / -40.2 | -45.1 / -45.2 |
+| Input-referred noise, model at the corner (uVrms, .noise estimate) | 1084 | 1132 | 1039 |
+| hit_pct, 1000 mismatch dies | 99.4 | 99.6 | 99.3 |
+| Error at code 23 over the dies, worst / spread (%) | -6.4 / 2.0 | -31.2 / 1.5 | +36.3 / 2.5 |
+| Error after trim over the dies, worst / spread (%) | -1.86 / 0.48 | -2.05 / 0.59 | -2.14 / 0.39 |
 
 A die moves the gm of each of its four integrators by its own normal draw of
-3.82%, twice the 1.91% spread of the centre over the 20 mismatch samples of
-the psrr bench, and each comparison of the search is off by up to 0.1 dB.
-Every miss (10 at tt, 6 at ss_cold and 6 at ff_hot) lies below the row and is
+3.82%, twice the 1.91% spread of the centre that the first cut showed over
+the 20 mismatch samples of the psrr bench (1.15% on the second cut), and each
+comparison of the search is off by up to 0.1 dB.
+Every miss (6 at tt, 4 at ss_cold and 7 at ff_hot) lies below the row and is
 listed in the bench log with its draws, its code and its centre before and
 after trim. About tt a second set of dies spreads gm by 0.82 to 1.18 and
 capacitance by 0.885 to 1.115, a centre of 0.74 to 1.33 times typical, which
 covers the three corners and the slow-hot and fast-cold crossings (0.77 and
-1.32 times typical by the codes they trim to). hit_global_pct reads 98.9%,
-and 4 of its 11 misses sit at code 15, where the bank's step to code 16 is
+1.32 times typical by the codes they trim to). hit_global_pct reads 98.6%,
+and 3 of its 14 misses sit at code 15, where the bank's step to code 16 is
 1.55 units because its small bits carry the fixed
 parasitic of their pull-down. The output offset, which trim does not change,
-reads 58.1 mV at worst and 19.1 mV rms over the 20 mismatch samples of the
+reads 27.5 mV at worst and 16.0 mV rms over the 20 mismatch samples of the
 psrr bench.
 
-The model's IM3 comes from the static gm curve alone and reads up to 6.6 dB
+The model's IM3 comes from the static gm curve alone and reads up to 7.3 dB
 better than the transistors at ss_cold, so the IM3 row stays judged on the
-transistors. At 85 C (tt) the model's noise reads 1219 uVrms, against 1227
-from .noise on the whole filter.
+transistors. At 85 C (tt, `make drift`) the model's noise reads 1191 uVrms,
+against 1188 from .noise on the whole filter.
 
-A die trimmed at 27 C to code 24 reads 10.673 MHz on the model, 10.485 MHz
-at -40 C and 10.525 MHz at 85 C (`make drift`, model and codes benches at tt
-at both temperatures). The transistors at code 24 read 10.661, 10.482 and
-10.506 MHz, so the centre falls on both sides of room temperature by about
-0.025% per kelvin, and the datasheet asks for a new trim after 20 K.
+A die trimmed at 27 C to code 23 reads 10.658 MHz on the model, 10.285 MHz
+at -40 C and 10.690 MHz at 85 C (`make drift`, model and codes benches at tt
+at both temperatures). The transistors at code 23 read 10.669, 10.296 and
+10.702 MHz, so the centre falls by about 0.05% per kelvin below room
+temperature and barely moves above it, and the datasheet asks for a new trim
+after the die cools by 10 K.
 
 The figures above are those of the model bench in the sign-off run of CI,
 and `signoff sim signoff/begif.toml model` at each corner prints the same.
@@ -305,10 +328,10 @@ The planted fault tests/faults/bank_bits_swapped.patch swaps the switches of
 bank bits 4 and 5 in the schematic and the drawing, so the bank is no longer
 monotonic. The search then misses every die that needs 32 to 47 units of the
 binary bank. The sign-off run's faults check applies the patch, rebuilds the
-layout and reruns the model bench: hit_pct falls to 3.9% at ff_hot, whose
-dies need about 44 units, while model_agreement still reads 0.27% there, so
-the fault is caught by trim_yield. The dies at tt (about 24 units) and
-ss_cold (about 6) keep 99.0 and 99.4%.
+layout and reruns the model bench: hit_pct falls to 4% at ff_hot, whose
+dies need about 44 units, while model_agreement still reads 0.01% there, so
+the fault is caught by trim_yield. The dies at tt (about 23 units) and
+ss_cold (about 4) keep 99.4 and 99.6%.
 
 ## Trim
 
@@ -363,11 +386,11 @@ released.
 ## Open items
 
 `signoff/pending` lists every figure that is not met yet and every part that
-is not built yet, and CI prints it. Two items remain, both design work on the
-drawn integrator: supply rejection in one of the 20 mismatch samples, and the
-common mode at the skewed process corners. Supply rejection rises with the
-mismatch of the units, spread over their device groups (doc/failures.rst
-gives the runs), so its cure is a unit with larger devices, which is a
-redraw. The design review, with the bench that
-covers each finding, is in `doc/design_review.rst`, and the failures met
-while designing are in `doc/failures.rst`.
+is not built yet, and CI prints it. One item remains: supply rejection,
+24.8 dB at the worst of the 20 mismatch samples against the specification's
+30 dB. The ripple budget in `doc/failures.rst` shows the ripple current
+spread over every device group of the units, so larger devices and a larger
+scale cannot reach the 33 dB target, and the next cut changes the unit's
+structure. The design review, with the bench that covers each finding, is
+in `doc/design_review.rst`, and the failures met while designing are in
+`doc/failures.rst`.
