@@ -62,7 +62,9 @@ Ports
      - 10 uA reference current sunk into the macro
    * - VCM
      - output
-     - common-mode reference for the stage that drives INP and INN
+     - common-mode reference for the stage that drives INP and INN; about
+       200 kohm source resistance with 1.25 pF to VSS, so it may drive gates
+       only
 
 Operating conditions
 --------------------

@@ -54,7 +54,7 @@ number of units.
 | OUTP, OUTN | output | differential output at VCM; rated for the input of one unit transconductor and 50 fF a side |
 | TRIM5 to TRIM0 | input | static CMOS trim code; code 0 gives the highest centre frequency, code 23 centres a typical die |
 | IREF | input | 10 uA reference current sunk into the macro |
-| VCM | output | common-mode reference for the stage that drives INP and INN |
+| VCM | output | common-mode reference for the stage that drives INP and INN; about 200 kohm source resistance with 1.25 pF to VSS, so it may drive gates only |
 
 ## Layout
 
