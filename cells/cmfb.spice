@@ -22,7 +22,7 @@ xl1 dx dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5
 xl2 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * cross-coupled loads at 0.6 of the diode width take back most of the diode
-* gm, which adds about 11 dB of dc loop gain. Diode and cross device together
+* gm, which adds about 12 dB of dc loop gain. Diode and cross device together
 * keep the 4 um of the single diode that they replace, so the correction
 * devices still carry 0.2 ib at balance. The ratio stays well below one to
 * avoid latching, and the vcmfb pole stays far enough above the crossover.

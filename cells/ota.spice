@@ -1,13 +1,14 @@
 * unit transconductor, about 15 uS at tt
 .subckt ota inp inn outp outn vcmfb vbn vbnc vbpc vdd vss
 
-* input pair, sources fed by their own mirrors
+* input pair, sources fed by their own mirrors; w=2 keeps the source
+* mirrors in saturation under the vcm ceiling at fs, 1.71 v, 85 c
 xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms1 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms2 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* degeneration, about 58 kohm, sets the gm of the unit
+* degeneration, about 75 kohm, sets the gm of the unit
 xrd sa sb vss sky130_fd_pr__res_high_po_0p35 l=67.51
 
 * diode loads; lvt because the regular pfet leaves no common mode at ss_cold
