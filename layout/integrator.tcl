@@ -42,11 +42,11 @@ proc port_label {name index layer x y} {
 # straps of the unit, centre and half height, as drawn by ota.tcl
 array set bus {
     inp {14.1 0.15} inn {13.6 0.15} outp {18.2 0.15} outn {17.2 0.15}
-    vcmfb {24.3 0.15} vbn {7.5 0.15} vbnc {13.1 0.15} vbpc {17.7 0.15}
-    vdd {28.05 0.5} vss {6.4 0.5}
+    vcmfb {26.3 0.15} vbn {7.5 0.15} vbnc {13.1 0.15} vbpc {17.7 0.15}
+    vdd {30.05 0.5} vss {6.4 0.5}
 }
 set unit_width 23.3
-set unit_height 28.55
+set unit_height 30.55
 
 # floorplan: bank at the bottom, the eight units above it, cmfb on top
 set bank_width 195.0

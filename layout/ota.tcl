@@ -3,6 +3,10 @@
 
 set gds_out build/layout/ota.gds
 
+# output cascodes xmk1, xmk2, xmj1, xmj2
+set cascode_w 4
+set cascode_l 1
+
 cellname rename (UNNAMED) ota
 
 # Coordinates fall on the 5 nm grid, which the default lambda snap would round.
@@ -22,7 +26,10 @@ proc rect {layer x1 y1 x2 y2} {
 # via1 with its met1 landing, on a met2 track centred at y
 proc pad {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
-    set xm [expr {($x1 + $x2) / 2.0}]
+
+    # The centre is snapped before the via is sized, because a via one grid
+    # step short of 0.26 um gets no cut in the GDS.
+    set xm [grid [expr {($x1 + $x2) / 2.0}]]
     rect via1 [expr {$xm - 0.13}] [expr {$y - 0.13}] [expr {$xm + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -185,6 +192,11 @@ proc col {i} {
 set jumper_left 1.0
 set jumper_right 22.3
 
+# Row b, the rows above it and the column pitch are sized for a cascode of
+# w 4 and l 1, so any smaller cascode fits without moving the straps that the
+# integrator taps.
+set cascode_room [expr {max($cascode_w, 4)}]
+
 # heights, bottom to top
 set y_ring_nmos_bottom 0.4
 set y_resistor 1.5
@@ -194,15 +206,18 @@ set y_row_n2 8.8
 set y_row_n1 15.4
 set y_ring_nmos_top 16.95
 set y_ring_pmos_bottom 17.75
-set y_row_b 20.5
-set y_row_a 26.1
-set y_vdd 28.05
+set y_row_b [expr {19.5 + $cascode_room / 2.0}]
+set y_row_b_top [expr {$y_row_b + $cascode_room / 2.0}]
+set y_row_a [expr {$y_row_b_top + 4.6}]
+set y_vdd [expr {$y_row_b_top + 6.55}]
 set cell_height [expr {$y_vdd + 0.5}]
 
 array set track_y {
     nb3 10.1  na3 10.6  qp 11.1  qn 11.6  sb 12.1  sa 12.6
     na2 16.7 nb2 18.7
-    pa 22.3 pb 22.8 da 23.3 db 23.8
+}
+foreach {name offset} {pa 0.8 pb 1.3 da 1.8 db 2.3} {
+    set track_y($name) [expr {$y_row_b_top + $offset}]
 }
 set y_vbnc 13.1
 set y_inn 13.6
@@ -210,7 +225,7 @@ set y_inp 14.1
 set y_outn 17.2
 set y_vbpc 17.7
 set y_outp 18.2
-set y_vcmfb 24.3
+set y_vcmfb [expr {$y_row_b_top + 2.8}]
 
 # pmos row a, sources to vdd
 device xmd1 sky130_fd_pr__pfet_01v8_lvt 2 0.35 [col 1] $y_row_a
@@ -223,10 +238,10 @@ device xmf1 sky130_fd_pr__pfet_01v8_lvt 0.57 0.5 [col 9] $y_row_a
 device xmf2 sky130_fd_pr__pfet_01v8_lvt 0.57 0.5 [col 10] $y_row_a
 
 # pmos row b, cascodes
-device xmj1 sky130_fd_pr__pfet_01v8_lvt 2 0.5 [col 1] $y_row_b
-device xmj2 sky130_fd_pr__pfet_01v8_lvt 2 0.5 [col 2] $y_row_b
-device xmk2 sky130_fd_pr__pfet_01v8_lvt 2 0.5 [col 7] $y_row_b
-device xmk1 sky130_fd_pr__pfet_01v8_lvt 2 0.5 [col 8] $y_row_b
+device xmj1 sky130_fd_pr__pfet_01v8_lvt $cascode_w $cascode_l [col 1] $y_row_b
+device xmj2 sky130_fd_pr__pfet_01v8_lvt $cascode_w $cascode_l [col 2] $y_row_b
+device xmk2 sky130_fd_pr__pfet_01v8_lvt $cascode_w $cascode_l [col 7] $y_row_b
+device xmk1 sky130_fd_pr__pfet_01v8_lvt $cascode_w $cascode_l [col 8] $y_row_b
 
 # nmos row n1; each input device is split into two halves of w 1, placed ABBA
 device xmr1 sky130_fd_pr__nfet_01v8 1 0.35 [col 1] $y_row_n1
@@ -251,7 +266,7 @@ device xmb1 sky130_fd_pr__nfet_01v8 0.42 1.3 [col 9] $y_row_n2
 device xmb2 sky130_fd_pr__nfet_01v8 0.42 1.3 [col 10] $y_row_n2
 
 # degeneration resistor, a snake of five segments turned horizontal
-set resistor_segment 14.23
+set resistor_segment 14.63
 set resistor_turns 5
 box 0um 0um 0um 0um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrd l $resistor_segment nx $resistor_turns snake 1 guard 0
@@ -339,10 +354,14 @@ foreach name {xm2a xm2b} {
 # outputs
 strap $y_outp 0.3
 strap $y_outn 0.3
-join_strips xmk1 xmq2 left $y_outp
-pad {*}[strip_pad xmq2 left $y_outp] $y_outp
-join_strips xmk2 xmq1 left $y_outn
-pad {*}[strip_pad xmq1 left $y_outn] $y_outn
+
+# The via landing spans both strips, because the longer pmos cascode has its
+# strip outside the pad of the nmos one and a short landing leaves a met1 notch.
+foreach {upper lower y} [list xmk1 xmq2 $y_outp xmk2 xmq1 $y_outn] {
+    join_strips $upper $lower left $y
+    lassign [strip_pad $lower left $y] x1 x2
+    pad [expr {min($x1, [lindex [strip_x $upper left] 0])}] $x2 $y
+}
 
 # diode loads and their mirror gates (da, db)
 foreach {name net} {xml1 da xmc1 da xmd1 da xml2 db xmc2 db xmd2 db} {
