@@ -23,7 +23,8 @@ xr2 sx vss vss sky130_fd_pr__res_high_po_0p35 l=36
 * vcm does not take the supply ripple that vbpc follows
 xrg vbpc vg vss sky130_fd_pr__res_high_po_0p35 l=1028
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xq2 vss vg vr vr sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* the clamp is narrow so that its ceiling stays put under the lower vbpc
+xq2 vss vg vr vr sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * vcm filter, about 0.6 MHz; it feeds only gates
 xrv vr vcm vss sky130_fd_pr__res_high_po_0p35 l=205
@@ -33,9 +34,11 @@ xc6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xp3 vbnc pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pmos cascode gate, low enough for the correction devices at ff_hot
+* pmos cascode gate, low enough for the correction devices at ff_hot; the
+* narrow diode takes vbpc about 70 mv lower, because the long output cascodes
+* need that much more source-gate voltage and would take it from the copies
 xn4 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * bypass: vbpc follows vdd, the vcm replica held to vss; the second vbpc
 * capacitor is worth about 2 db of supply rejection in the worst mismatch

@@ -10,10 +10,10 @@ xib outp outn bp bn vcmfb vcmfb vcm trim5 trim4 trim3 trim2 trim1 trim0 vbn vbnc
 xgin inp inn outp outn vcmfa vbn vbnc vbpc vdd vss ota
 xgq outn outp outp outn vcmfa vbn vbnc vbpc vdd vss ota
 
-* more damping on node a, about 6 us, for the excess phase that the drawn
-* units add (35 mrad a unit on the schematic, more with the wiring); poly
+* more damping on node a, about 10 us, for the excess phase that the drawn
+* units add (49 mrad a unit on the schematic, more with the wiring); poly
 * follows the degeneration of the units over the res corners
-xrq outp outn vss sky130_fd_pr__res_high_po_0p35 l=170
+xrq outp outn vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * wire loads outside the drawn integrators
 cwa1 outp vss 30f

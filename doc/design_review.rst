@@ -11,7 +11,9 @@ was drawn. U-1 to U-4 come from a review of the plan for the second cut of
 the unit, and U-5 to U-9 from a review of the changed bias and CMFB cells
 before the CMFB was redrawn. That review had the specification, the plan
 and the proposed netlists only, and worked its cases on a one-node deck of
-its own.
+its own. T-1 to T-5 come from a review of the plan for the third cut, the
+sixth-order mode and the tuning loop. T-1, T-2, T-4 and T-5 concern parts
+that are not built yet, and their covering runs are named for when they are.
 
 .. list-table::
    :header-rows: 1
@@ -298,3 +300,55 @@ its own.
      - No change; the cross devices stay at 0.6 of the diode width.
      - cmfb row (four loops, codes 0 and 63) and the loop row of
        signoff/integrator.toml at the locked corners.
+   * - T-1
+     - high
+     - A comparator that samples node A on the rising edge of Q reads the
+       tone at its peak, A cos(phi), which is positive for every phase that
+       a biquad reaches, so the search ends at code 0 or 63 (tt, trial codes
+       32 and 16).
+     - Node B, a quarter period behind node A, is sampled on the Q edge,
+       and the bit polarity is set by a detuned closed-loop case at each end
+       of the range.
+     - Not built. The closed-loop runs of the tuning loop on transistors,
+       detuned at both ends of the code range, will cover it.
+   * - T-2
+     - high
+     - A tone inverted on alternate samples has no 10.7 MHz component, so
+       node A moves only 1.4 mrad per 1% of detuning, and the error budget
+       reaches +1.65% before any offset.
+     - A continuous tone, an auto-zeroed comparator under 1 mV against about
+       150 mV of swing, and a fixed lead in the tone path for the mean lag.
+     - Not built. The comparator offset bench over 20 mismatch samples and
+       the model's calibration record over dies will cover it.
+   * - T-3
+     - high
+     - The diode nodes were taken as the main carrier of the supply ripple,
+       but 7 fF more on them moves the median of 20 samples by 3.7 dB, not
+       13 dB, so they carry only a small share, and the schematic alone
+       reads 27.6 dB at the worst of 20.
+     - The ripple current of every branch of one unit was traced to its
+       source before a lever was chosen, and each change is judged on the
+       median and tail of one fixed 60-sample set as well as on the 20
+       samples of the sign-off run.
+     - Ripple table by source in doc/failures.rst; `make mismatch`
+       (60 samples, seed 1070) and the supply_rejection row.
+   * - T-4
+     - medium
+     - An nfet_01v8 damping switch at VCM has 0.71 V of gate drive at ss,
+       1.71 V, -40 C, under its threshold with body effect, so it stays
+       off, Q stays near 7.1 in the sixth-order mode and the bandwidth falls
+       to 0.76 MHz.
+     - Every switch that sits at VCM is a transmission gate with a
+       pfet_01v8_lvt.
+     - Not built. The operating-point check of each switch at ss_cold and
+       the bandwidth row of the sixth-order configuration will cover it.
+   * - T-5
+     - medium
+     - Three biquads draw about 1.95 mA and an always-biased calibration
+       unit 35 uA more, past the 2.0 mA that the specification sets for the
+       fourth-order filter.
+     - The sixth-order mode gets its own current row of 3.0 mA, the
+       fourth-order filter keeps 2.0 mA, and the calibration circuits are
+       idle outside a calibration.
+     - supply_current row at tt for the fourth-order filter (tone bench).
+       The sixth-order current row will cover the rest.
