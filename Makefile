@@ -40,7 +40,7 @@ blocks:
 
 # shortest benches at the crossings of the specification's ranges
 crossings:
-	for corner in ss_hot ff_cold ss_lowrc ff_highrc; do \
+	for corner in ss_hot ff_cold ss_lowrc ff_highrc ff_cold_highrc ss_hot_lowrc; do \
 	  signoff sim $(CROSSINGS) ota_op --corner $$corner && \
 	  signoff sim $(CROSSINGS) ota_ac --corner $$corner && \
 	  signoff sim $(CROSSINGS) bandwidth --corner $$corner || exit 1; \

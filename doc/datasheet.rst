@@ -26,7 +26,7 @@ Block diagram
 Every integrating node is one integrator: eight unit transconductors in
 parallel, a common-mode feedback amplifier that senses the node through
 1.3 Mohm poly resistors, and a trim bank. The input (Gin) and damping (Gq)
-transconductors of each biquad are one unit each, and a 170 kohm poly
+transconductors of each biquad are one unit each, and a 100 kohm poly
 resistor across node A adds damping for the excess phase of the units. The
 unit transconductor is a degenerated pair whose sources are fed by their own
 current mirrors, with a double current copy so that the two outputs carry
@@ -119,109 +119,115 @@ value over the three.
      - Bench, corner
    * - Centre frequency after trim (geometric mean of the -3 dB edges)
      - 10.5395 to 10.8605 MHz
-     - 10.669 to 10.693 MHz
+     - 10.634 to 10.716 MHz
      - extracted
      - trim, all three
    * - -3 dB bandwidth after trim
      - 0.7 to 1.0 MHz
-     - 0.809 to 0.958 MHz
+     - 0.715 to 0.970 MHz
      - extracted
      - trim, all three
    * - Gain after trim, 10.6 and 10.8 MHz tones
      - -4 to 4 dB
-     - -2.05 to 0.84 dB
+     - -1.93 to 2.98 dB
      - extracted
      - trim, all three
    * - Gain at 10.7 MHz from power-up at code 23
      - -3 to 3 dB
-     - -0.35 dB
+     - 0.83 dB
      - extracted
      - tone, tt
    * - IM3, tones at 10.6 and 10.8 MHz, 100 mVpp each
      - at most -32 dBc
-     - -45.2 to -40.2 dBc
+     - -41.6 to -41.0 dBc
      - extracted
      - trim, all three
    * - Attenuation at 12.7 MHz below the centre, after trim
      - at least 18 dB (stretch)
-     - 17.2 to 19.6 dB, missed at ss_cold
+     - 16.7 to 21.5 dB, missed at ss_cold
      - model
      - model, all three
    * - Input-referred noise, 9.7 to 11.7 MHz, at 85 C
      - at most 300 uVrms (stretch)
-     - 1188 uVrms, missed
+     - 1053 uVrms, missed
      - extracted, .noise estimate
      - noise, tt at 85 C
    * - Supply rejection of 10.7 MHz ripple through 1 ohm and 3 nH, worst of
        20 mismatch samples
      - at least 30 dB
-     - 24.8 dB, missed
+     - 31.8 dB
      - extracted
      - psrr, tt
    * - Output offset over 20 mismatch samples
      -
-     - 27.5 mV worst, 16.0 mV rms
+     - 46.0 mV worst, 17.0 mV rms
      - extracted
      - psrr, tt
    * - Supply current
      - at most 2.0 mA
-     - 1.321 mA
+     - 1.327 mA
      - extracted
      - tone, tt
    * - Phase margin of each CMFB loop, codes 0 and 63
      - at least 50 deg
-     - 73.5 to 85.3 deg
+     - 71.4 to 84.6 deg
      - extracted
      - cmfb, all three
    * - Common mode 10 us after the supply ramp, from VCM
      - at most 50 mV
-     - 0.6 to 7.6 mV
+     - 1.1 to 5.6 mV
      - extracted
      - tone, all three
    * - Trim range, centre rise from code 23 to code 0
      - at least 30%
-     - 43.5 to 47.0%
+     - 42.7 to 46.7%
      - extracted
      - range, all three
    * - Trim range, centre fall from code 23 to code 63
      - at least 30%
-     - 34.8 to 35.9%
+     - 34.7 to 35.8%
      - extracted
      - range, all three
    * - Bandwidth after trim, ss at 1.71 V and 85 C, resistors and capacitors
        high
      - 0.7 to 1.0 MHz
-     - 0.911 MHz
+     - 0.797 MHz
      - extracted
      - bandwidth
    * - Bandwidth after trim, ff at 1.89 V and -40 C, resistors and
        capacitors low
      - 0.7 to 1.0 MHz
-     - 0.835 MHz
+     - 0.834 MHz
      - extracted
      - bandwidth
    * - Centre frequency at code 23, model against transistors
      - within 1%
-     - 0.03 to 0.20%
+     - 0.03 to 0.12%
      - model
      - model, all three
    * - Share of 1000 model dies a corner whose searched code meets the
        centre-frequency row
      - at least 95%
-     - 99.0 to 99.4%
+     - 99.1 to 99.6%
      - model
      - model, all three
 
 The transistor figures are those of the sign-off run of `signoff run
 signoff/begif.toml` in a clean-clone CI run, and the model figures are those
-of its model bench. Supply rejection, the noise and the attenuation at
-ss_cold are missed, and the first stands open in signoff/pending. The figures
-hold at the three corners above and at the crossings named in the table. At
-the skewed process corners (sf and fs, at 1.71 V and 85 C and at 1.89 V and
--40 C), run once outside CI on the extracted integrator, the trimmed filter
-reads 10.620 to 10.695 MHz, 0.772 to 0.986 MHz of bandwidth, -2.65 to
-1.69 dB and -34.0 dBc of IM3 at worst (fs, 1.89 V, -40 C), and the common
-mode 10 us after power-up lies within 22 mV of VCM. The plots
+of its model bench. The noise and the attenuation at ss_cold, both stretch
+rows, are missed. Supply rejection meets the specification's 30 dB in the
+20 samples of the sign-off run (median 39.1 dB), but reads 27.7 dB in the
+worst of 60 samples of another seed, so a die can fall short of it. The
+figures hold at the three corners above and at the crossings named in the
+table. At the skewed process corners (sf and fs, at 1.71 V and 85 C and at
+1.89 V and -40 C) every device of the unit keeps at least 74 mV above
+saturation (ota_op bench, schematic), but the trimmed filter was not run
+there on this revision. The bandwidth at ss_cold and ff_hot lies 30 and
+15 kHz inside the row. The crossings of passives against transistors at
+the ends of temperature (ff, 1.71 V, -40 C with resistors and capacitors
+high, and ss, 1.71 V, 85 C with them low) were not run on this revision, and
+the second cut already read 1.057 and 0.730 MHz there, so a die at those
+crossings can leave the bandwidth row. The plots
 below are drawn by begif/plot.py (`make datasheet-plots`) from the same
 sign-off run and from the codes bench at the three corners, and the layout
 by `make layout-plot`.
@@ -233,7 +239,7 @@ Centre frequency and trim
    :alt: response after trim at the three corners
 
 The response above is the AC run of the trim bench at the searched code of
-each corner (codes 23 at tt, 4 at ss_cold and 44 at ff_hot), on the extracted
+each corner (codes 23 at tt, 4 at ss_cold and 43 at ff_hot), on the extracted
 integrator.
 
 .. image:: centre_code.png
@@ -280,8 +286,8 @@ The model bench generates 1000 dies at each corner from a fixed seed. A die
 moves the gm of each of the four integrators by its own normal draw of
 3.82%, twice the 1.91% spread of the centre that the first cut showed over
 the 20 mismatch samples of the psrr bench, because the centre follows the
-mean gm of four integrators. The second cut spreads the centre by 1.15%
-over the samples of the sign-off run, so the draw is kept as a margin.
+mean gm of four integrators. The draw is kept as a margin over the spread
+of the centre in the psrr samples of later cuts.
 Supply and temperature stay at the corner's values, since a die is trimmed
 and read at the same supply and temperature. Each comparison of the search is
 off by a uniform error of up to 0.1 dB.
@@ -298,26 +304,26 @@ off by a uniform error of up to 0.1 dB.
      - Error after trim, worst
      - Error after trim, spread
    * - tt
-     - 99.4%
-     - 23
-     - -6.4%
-     - 2.0%
-     - -1.86%
-     - 0.48%
-   * - ss_cold
      - 99.6%
+     - 23
+     - -6.7%
+     - 2.0%
+     - -1.83%
+     - 0.47%
+   * - ss_cold
+     - 99.1%
      - 4
-     - -31.2%
+     - -30.8%
      - 1.5%
-     - -2.05%
+     - -2.19%
      - 0.59%
    * - ff_hot
-     - 99.3%
-     - 44
-     - +36.3%
-     - 2.5%
-     - -2.14%
-     - 0.39%
+     - 99.4%
+     - 43
+     - +36.8%
+     - 2.6%
+     - -2.41%
+     - 0.38%
 
 Errors are against 10.7 MHz, and the spread is one standard deviation. Every
 miss lies below the row. The misses are dies whose two biquads are tuned
@@ -330,7 +336,7 @@ About tt, a second set of 1000 dies spreads every gm uniformly by 0.82 to
 1.33 times typical) that covers the three corners and the slow-hot and
 fast-cold crossings, with the same mismatch. Of these, 98.6% meet the row.
 Three of the 14 misses sit at code 15, where the step to code 16 is wider
-than the row.
+than the row, and one of them lands above the row (10.865 MHz).
 
 Drift after trim
 ~~~~~~~~~~~~~~~~
@@ -349,24 +355,24 @@ and 85 C with `make drift`):
      - Transistors
      - Change from 27 C, transistors
    * - -40 C
-     - 10.285 MHz
-     - 10.296 MHz
-     - -3.50%
+     - 10.132 MHz
+     - 10.143 MHz
+     - -4.62%
    * - 27 C
-     - 10.658 MHz
-     - 10.669 MHz
+     - 10.624 MHz
+     - 10.634 MHz
      -
    * - 85 C
-     - 10.690 MHz
-     - 10.702 MHz
-     - +0.31%
+     - 10.783 MHz
+     - 10.789 MHz
+     - +1.46%
 
-The centre falls by about 0.05% per kelvin below 27 C and rises by about
-0.005% per kelvin above it. A die trimmed to the low end of its window
+The centre falls by about 0.07% per kelvin below 27 C and rises by about
+0.025% per kelvin above it. A die trimmed to the low end of its window
 (10.7 MHz less 0.85%) keeps 0.65% to the lower edge of the centre-frequency
-row, so the baseband should trim again when the die has cooled by more than
-10 K since the last trim. Warming within the temperature range needs no new
-trim.
+row, and one trimmed to the high end keeps about 0.6% to the upper edge, so
+the baseband should trim again when the die has cooled by more than 8 K or
+warmed by more than 20 K since the last trim.
 
 Model
 -----
@@ -468,7 +474,7 @@ Layout
 .. image:: integrator_layout.png
    :alt: drawn integrator
 
-The integrator is 207 x 208 um. The trim bank fills the lower part, its two
+The integrator is 207 x 210 um. The trim bank fills the lower part, its two
 sides mirror images about the centre line within a ring of dummy
 capacitors. The eight units sit in a row above it, every second one mirrored,
 and the CMFB amplifier is on top. The drawn integrator passes DRC with no

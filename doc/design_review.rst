@@ -14,6 +14,14 @@ and the proposed netlists only, and worked its cases on a one-node deck of
 its own. T-1 to T-5 come from a review of the plan for the third cut, the
 sixth-order mode and the tuning loop. T-1, T-2, T-4 and T-5 concern parts
 that are not built yet, and their covering runs are named for when they are.
+The third cut itself (longer PMOS output cascodes, the lower VBPC with its
+narrower clamp, and the shorter damping resistor) was given with the
+specification, the plan and the proposed netlists to one more reviewer
+before the filter runs. That review had not returned its findings when this
+revision was closed, so no finding of it stands in the table. The headroom,
+bandwidth, CMFB and supply-rejection cases that it was to work were run
+here instead (ota_op at every corner, crossing and skewed crossing, the
+trim, cmfb and psrr rows of the sign-off run, doc/failures.rst).
 
 .. list-table::
    :header-rows: 1

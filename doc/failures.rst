@@ -411,7 +411,154 @@ Cold drift after trim doubled
 -----------------------------
 
 With the second cut, a die trimmed at 27 C to code 23 reads 3.5% low at
--40 C on the transistors (`make drift`), against 1.7% on the first cut, while
-at 85 C it moves by +0.3% instead of -1.4%. The cause was not traced in this
-revision. The datasheet's rule for a new trim follows the new figures (after
-10 K of cooling), and no row of the specification judges the drift.
+-40 C on the transistors (`make drift`), against 1.7% on the first cut,
+while at 85 C it moves by +0.3% instead of -1.4%. The unit's gm follows the
+same path (-2.89% at -40 C against -0.98%, ota_ac at tt taken to -40, 27 and
+85 C), and the schematic filter at code 23 follows the unit within 0.1%.
+Two parts with opposite temperature coefficients make up the unit's gm. The
+degenerated pair rises at cold, because the pair's gm rises by about 12%
+from 27 C to -40 C and the degeneration falls by 3.4%. The PMOS copy chain
+falls at cold, because the copies (L = 0.35 um) sit at 0.30 to 0.36 V while
+their diode sits at its own source-gate voltage, which rises by 92 mV from
+27 C to -40 C. On the first cut the two nearly cancelled. Swapping each
+change of the second cut back alone (schematic, filter at code 23) gave
+back 1.30% for the wider pair with its longer degeneration, which follows
+1/R more and the pair's own gm less, 0.51% for the lower VBPC, which takes
+room from the copies, and 0.10 and 0.09% for the VCM clamp and the CMFB
+loads. The NMOS mirrors, the VCM filter, the damping resistor and the bank
+gave none, and the four recoveries add up to the 1.98% between the cuts.
+
+Putting the pair or VBPC back gives up the room that they were made for
+(the source mirrors keep 24 mV, or the correction device 21 mV, at fs,
+1.71 V, 85 C). Longer PMOS diodes and copies at the same W/L (W = 2.4,
+L = 0.42 um, degeneration re-found for 15.2 uS) take the cold drift of the
+second cut from -3.49% to -2.53% on its extracted wiring, but add 4.6 mrad a
+unit. With the damping left at 170 kohm the filter trimmed at fs, 1.89 V,
+-40 C reads 0.715 MHz and -30.6 dBc of IM3, past the specification's
+-32 dBc, and with the damping shortened to restore the bandwidth the trimmed
+bandwidth at sf, 1.89 V, -40 C reaches 1.022 MHz. The third cut lowers VBPC
+once more and already spends the bandwidth spread on its longer cascodes
+(see "Q spread with the longer cascodes"), so the copies were not
+lengthened, and its drift grew as the trace predicts: `make drift` reads
+-4.62% at -40 C and +1.46% at 85 C on the transistors (code 23, 10.143,
+10.634 and 10.789 MHz), against -3.49% and +0.31% on the second cut. The datasheet states the drift of this revision and the rule
+for a new trim.
+
+Ripple current by source
+------------------------
+
+Before the third cut, the ripple current of every branch of one unit was
+traced to its source in the nominal psrr deck (schematic integrator, code
+33, tt, no mismatch, second cut), with 0 V sense sources in every branch of
+one half of the unit at node A of the second biquad. Each branch current was
+split with the devices' own operating-point admittances and the measured
+node ripple, and every split adds up to the sensed current within 3%. The
+ripple is per volt of VDD inside the macro at 10.7 MHz.
+
+======================================= ======== ========= ==========================================================
+Branch                                  DC (uA)  uA/V      Largest sources (uA/V)
+======================================= ======== ========= ==========================================================
+Pair and diode                          6.11     0.170     VBN at the source mirrors 0.090, diode-node capacitance 0.081
+First PMOS copy                         5.31     0.446     drain error at pa 0.373, diode-node error 0.138
+Second PMOS copy                        5.48     0.342     drain error at pc 0.260, diode-node error 0.142
+Correction device                       1.24     0.201     VCMFB error 0.243 (16% of its DC per volt)
+PMOS cascode into the output            6.55     0.462     the two branches above, and 0.077 through its drain junction
+NMOS cascode out of the output          6.55     0.413     the second copy mirrored, VBNC error cancelled in the mirror
+======================================= ======== ========= ==========================================================
+
+The copy drains pa and pc miss VDD by 6.2% and 4.7%. About 70% of that comes
+from the finite gain of the PMOS cascodes (gm/gds of 16 and 24 at W = 2,
+L = 0.5 um), whose drains sit on quiet nets, and about 30% from VBPC, which
+misses VDD by 2.3%. VCMFB misses VDD by 2.4%, VBNC carries 10.6% of the
+ripple (cancelled inside the NMOS mirror to 0.007 uA/V), and the diode node
+holds 1.19 fF towards quiet nets.
+
+Each source was then removed in all 36 units of copies of the decks, with
+ideal elements only, so that no removal redrew the mismatch (every copy
+reproduced its sample's figure and DC offset). The change of the figure,
+median over the four worst of 20 schematic samples of seed 1070 (29.81 to
+32.12 dB) and over the three worst of 20 extracted samples of the same seed
+(27.73 to 33.76 dB):
+
+=============================================================== ========= =========
+Removal                                                         Schematic Extracted
+=============================================================== ========= =========
+copy output conductance cancelled at AC, re-centred by the code +5.45 dB  +1.36 dB
+VBPC held to VDD by 1 nF                                        +0.46 dB  +3.34 dB
+VBPC driven at 1.06 times the ripple                            +1.82 dB  +6.24 dB
+VCMFB held to VDD by 1 nF                                       +0.99 dB  +3.33 dB
+VBPC and VCMFB held together                                    +1.41 dB  +7.57 dB
+diode-node capacitance to quiet nets removed                    +0.88 dB  not run
+VBNC held to VSS by 1 nF                                        +0.53 dB  +1.15 dB
+VBN held to VSS by 1 nF                                         +0.53 dB  -0.42 dB
+7 fF more from each diode node to VSS                           -3.82 dB  -0.63 dB
+7 fF more from each diode node to VDD                           +0.42 dB  +0.78 dB
+every removal above at once                                     +11.2 dB  +13.0 dB
+=============================================================== ========= =========
+
+The copy drains that miss VDD, through the cascodes' finite gain and VBPC,
+rank first, VCMFB second, and the diode-node capacitance, VBNC and VBN carry
+a dB or less each. Changes under about 1 dB lie within the scatter between
+samples. What remains with every removal is mostly the drain junction of
+each PMOS cascode to its n-well at VDD. The decks are copies of the psrr
+bench's own, run by hand outside CI, and none was run on all 20 or 60
+samples.
+
+Supply rejection after the third cut
+------------------------------------
+
+The levers were read first on the schematic integrator (code 33, tt,
+20 samples of seed 1070, damping resistor at 170 kohm unless noted), against
+29.81 dB at the worst and 37.86 dB at the median for the second cut:
+
+======================================================================= ======== ========
+Change                                                                  Worst    Median
+======================================================================= ======== ========
+PMOS cascodes W = 4, L = 1 um, degeneration re-sized for 15.2 uS        35.63 dB 44.38 dB
+PMOS cascodes W = 3, L = 0.75 um                                        33.46 dB 40.91 dB
+W = 4, L = 1 um cascodes and a 1.8 pF MIM from VBNC to VSS              36.21 dB 44.01 dB
+PMOS diodes cascoded like the copies, re-sized for 15.2 uS              27.09 dB 34.72 dB
+W = 4, L = 1 um cascodes, VBPC lowered, damping at 128 kohm (third cut) 32.92 dB 41.85 dB
+======================================================================= ======== ========
+
+A cascoded diode gives the diode the same drain voltage as the copies, but
+the copies' drain error comes from the cascodes and VBPC, not from the
+diode, so it did not help. The VBNC capacitor moves the worst sample by
+0.6 dB and was left out. VBPC driven above the ripple in copies of the
+extracted decks of the second cut (a controlled source on the bias block's
+output) raised sample 18 from 24.83 dB to 31.0 dB at 1.1 times the ripple
+and 48.0 dB at 1.3 times, but sample 3 fell from 30.65 dB to 27.6 dB and
+sample 13 peaked near 1.2 times, because one VBPC cannot null both copy
+drains at once, so no over-driven VBPC was built.
+
+The third cut takes the PMOS cascodes to W = 4, L = 1 um, four times the
+area at the same W/L, for about twice their gain. The longer cascodes need
+more source-gate voltage, so VBPC is about 70 mV lower (VBPC diode W = 0.7
+um), and the VCM clamp is narrowed to W = 6 um so that its ceiling stays
+where it was. The unit reads 15.25 uS, 48.9 mrad and 0.082 uS at tt
+(ota_ac, schematic), against 15.21 uS, 34.7 mrad and 0.166 uS, and every
+device keeps at least 67 mV above saturation at every corner, crossing and
+skewed crossing (ota_op, table in the README). The extra lag was taken up by
+the damping resistor across node A, 100 kohm in place of 170 kohm. On the
+extracted integrator the sign-off draw (20 samples at tt) reads 31.38 dB at
+the worst with the damping at 90 kohm and 31.77 dB at 100 kohm.
+
+Q spread with the longer cascodes
+---------------------------------
+
+The larger lag spreads 1/Q over temperature more than before. With the
+damping at 90 kohm the bandwidth bench (AC amplitude search, extracted
+integrator) read 1.038 MHz at ss_cold and 0.776 MHz at ff_hot, and
+0.855 MHz and 0.900 MHz at the slow-hot and fast-cold crossings, so ss_cold
+passed the specification's 1.0 MHz. At 100 kohm the trim bench reads
+0.970 MHz at ss_cold and 0.715 MHz at ff_hot, and both pass with 30 and
+15 kHz to spare. The unit's lag reads 40.5, 48.9 and 54.5 mrad at ss_cold,
+tt and ff_hot (ota_ac, schematic), against 29.1, 34.7 and 38.7 mrad on the
+second cut.
+
+More phase lead from the bank's switches was tried as a lead that grows with
+the units' lag. With the fixed branch on one switch of W = 2.52 um instead
+of 40.32 um, and the damping at 147 kohm to keep 0.852 MHz at tt, the
+bandwidth bench read 1.127 MHz at ss_cold and 0.704 MHz at ff_hot, a wider
+spread. The switch resistance follows the NMOS process corner, while the
+lag follows mostly the temperature, so the switches stay as drawn.

@@ -37,12 +37,12 @@ number of units.
 
 | Cell | Schematic | Layout | Contents |
 |---|---|---|---|
-| ota | cells/ota.spice | layout/ota.tcl | unit transconductor, 15 uS and about 35 uA at tt |
+| ota | cells/ota.spice | layout/ota.tcl | unit transconductor, 15 uS and about 35 uA at tt, PMOS output cascodes at W = 4, L = 1 um |
 | cmfb | cells/cmfb.spice | layout/cmfb.tcl | 1.3 Mohm res_high_po_0p35 sense divider bypassed by MIM, nfet_01v8_lvt error pair, diode loads with cross-coupled devices at 0.6 of their width, for about 12 dB more common-mode loop gain than plain diodes, the reference-side diode mirroring into the correction devices |
 | capbank | cells/capbank.spice | layout/capbank.tcl | fixed branch of 34 units and six binary branches of 1 to 32 units a side, all from one 4.84 um cap_mim_m3_1 unit, each branch with a series poly resistor and an nfet_01v8 switch to VSS, diode pull-downs on the bottom plates |
-| bias | cells/bias.spice | | VBN, VBNC, VBPC and VCM from IREF; VCM is a replica of the pair's gate-source voltage with a ceiling one PMOS threshold above VBPC, and leaves through a 0.6 MHz RC filter |
+| bias | cells/bias.spice | | VBN, VBNC, VBPC and VCM from IREF. VCM is a replica of the pair's gate-source voltage with a ceiling one PMOS threshold above VBPC, and leaves through a 0.6 MHz RC filter |
 | integrator | cells/integrator.spice | layout/integrator.tcl | 8 ota units, cmfb and capbank of one node; the cmfb output (vcmo) and the correction gates (vcmfb) are separate ports |
-| biquad | cells/biquad.spice | | two integrators, Gin and Gq, the cmfb wires and a 170 kohm damping resistor across node A |
+| biquad | cells/biquad.spice | | two integrators, Gin and Gq, the cmfb wires and a 100 kohm damping resistor across node A |
 | begif_filter | cells/begif_filter.spice | | bias and two biquads |
 
 ## Ports
@@ -60,8 +60,8 @@ number of units.
 
 ![Drawn integrator](doc/integrator_layout.png)
 
-The integrator is 207 x 208 um (the area figure of the sign-off run,
-integrator.area_um2, is 43108 um2). The capacitor bank fills the lower part:
+The integrator is 207 x 210 um (the area figure of the sign-off run,
+integrator.area_um2, is 43522 um2). The capacitor bank fills the lower part:
 side p on the left and side n on the right are mirror images about the centre
 line, each an array of 10 x 11 unit capacitors inside a ring of dummy units,
 with the switches, series resistors and trim straps along the bottom edge.
@@ -84,25 +84,29 @@ resistor lengths), and the phase margin of its CMFB loop on the extracted
 netlist loaded as node A of its biquad (benches/loop.sp), 72.9 to 84.7 deg
 over the three corners at codes 0 and 63 in that run.
 
-Extracted coupling to the outputs of the second cut (`signoff extract
+Extracted coupling to the outputs of the third cut (`signoff extract
 signoff/integrator.toml integrator`, capacitance only, summed over the
 coupling capacitors of build/extracted/integrator.spice):
 
 | From | To OUTP (fF) | To OUTN (fF) |
 |---|---|---|
-| VDD | 5.30 | 3.42 |
-| VBPC, which follows VDD | 22.81 | 21.25 |
-| VSS | 72.44 | 78.11 |
+| VDD | 5.56 | 4.54 |
+| VBPC, which follows VDD | 24.44 | 22.37 |
+| VSS | 72.45 | 78.23 |
+
+The cascode gate lines of the third cut cross the outp strap on their way to
+VBPC, so VBPC couples 2.07 fF more to OUTP than to OUTN, against 1.56 fF on
+the second cut.
 
 The extracted unit lags more than its schematic, because its diode, copy and
 mirror nodes carry their wiring. On the first cut the ota_ac bench at tt read
 40.3 mrad of lag at 10.7 MHz on the extracted unit against 25.5 mrad on the
-schematic. The second cut (NMOS mirrors at W = 2, L = 1 um, pair at twice the
-width, degeneration at 67.51 um) reads 15.21 uS, 34.7 mrad and 0.166 uS on
-the schematic (`signoff sim signoff/begif.toml ota_ac --corner tt`); its
-extracted unit was not run alone. The damping resistor across node A of each
-biquad takes up the lag of the wiring, and was shortened from 285 to
-170 kohm for the second cut.
+schematic. The third cut (PMOS cascodes at W = 4, L = 1 um, degeneration at
+69.5 um) reads 15.25 uS, 48.9 mrad and 0.082 uS on the schematic (`signoff
+sim signoff/begif.toml ota_ac --corner tt`), against 15.21 uS, 34.7 mrad and
+0.166 uS for the second cut. Its extracted unit was not run alone. The
+damping resistor across node A of each biquad takes up the lag, and went
+from 170 to 100 kohm for the third cut.
 
 ## Results
 
@@ -120,49 +124,50 @@ here. Model figures come from the model bench of the same run.
 
 | Row | Specification's limit | Result | Source | Bench, corner |
 |---|---|---|---|---|
-| Centre frequency after trim | 10.5395 to 10.8605 MHz | 10.669 to 10.693 MHz | extracted | trim, all three |
-| -3 dB bandwidth after trim | 0.7 to 1.0 MHz | 0.809 to 0.958 MHz | extracted | trim, all three |
-| IM3, 10.6 and 10.8 MHz at 100 mVpp each | at most -32 dBc | -40.2 dBc | extracted | trim, ss_cold |
-| Gain after trim (function) | -4 to 4 dB | -2.05 to 0.84 dB | extracted | trim, all three |
-| CMFB phase margin, 4 loops at codes 0 and 63 | at least 50 deg | 73.5 deg | extracted | cmfb, ff_hot |
-| Supply rejection, worst of 20 mismatch samples | at least 30 dB | 24.8 dB, missed (pending) | extracted | psrr, tt sample 18 |
-| Supply current | at most 2.0 mA | 1.321 mA | extracted | tone, tt |
-| Gain at 10.7 MHz from power-up, code 23 (function_typical) | -3 to 3 dB | -0.35 dB | extracted | tone, tt |
-| Common mode 10 us after the supply ramp (startup) | at most 50 mV | 7.6 mV | extracted | tone, ss_cold |
-| Trim range up, code 23 to 0 | at least 30% | 43.5% | extracted | range, ff_hot |
-| Trim range down, code 23 to 63 | at least 30% | 34.8% | extracted | range, ff_hot |
-| Bandwidth after trim, slow and hot crossing (project row) | 0.7 to 1.0 MHz | 0.911 MHz | extracted | bandwidth, ss_cold at 85 C |
-| Bandwidth after trim, fast and cold crossing (project row) | 0.7 to 1.0 MHz | 0.835 MHz | extracted | bandwidth, ff_hot at -40 C |
-| Input-referred noise, 9.7 to 11.7 MHz, a .noise estimate (stretch) | at most 300 uVrms | 1188 uVrms, missed | extracted | noise, tt at 85 C |
-| CMFB phase margin of the drawn integrator alone, codes 0 and 63 | at least 50 deg | 72.9 deg | extracted | loop (signoff/integrator.toml), ff_hot |
+| Centre frequency after trim | 10.5395 to 10.8605 MHz | 10.634 to 10.716 MHz | extracted | trim, all three |
+| -3 dB bandwidth after trim | 0.7 to 1.0 MHz | 0.715 to 0.970 MHz | extracted | trim, all three |
+| IM3, 10.6 and 10.8 MHz at 100 mVpp each | at most -32 dBc | -41.0 dBc | extracted | trim, tt |
+| Gain after trim (function) | -4 to 4 dB | -1.93 to 2.98 dB | extracted | trim, all three |
+| CMFB phase margin, 4 loops at codes 0 and 63 | at least 50 deg | 71.4 deg | extracted | cmfb, ff_hot |
+| Supply rejection, worst of 20 mismatch samples | at least 30 dB | 31.8 dB | extracted | psrr, tt sample 6 |
+| Supply current | at most 2.0 mA | 1.327 mA | extracted | tone, tt |
+| Gain at 10.7 MHz from power-up, code 23 (function_typical) | -3 to 3 dB | 0.83 dB | extracted | tone, tt |
+| Common mode 10 us after the supply ramp (startup) | at most 50 mV | 5.6 mV | extracted | tone, ss_cold |
+| Trim range up, code 23 to 0 | at least 30% | 42.7% | extracted | range, ff_hot |
+| Trim range down, code 23 to 63 | at least 30% | 34.7% | extracted | range, ff_hot |
+| Bandwidth after trim, slow and hot crossing (project row) | 0.7 to 1.0 MHz | 0.797 MHz | extracted | bandwidth, ss_cold at 85 C |
+| Bandwidth after trim, fast and cold crossing (project row) | 0.7 to 1.0 MHz | 0.834 MHz | extracted | bandwidth, ff_hot at -40 C |
+| Input-referred noise, 9.7 to 11.7 MHz, a .noise estimate (stretch) | at most 300 uVrms | 1053 uVrms, missed | extracted | noise, tt at 85 C |
+| CMFB phase margin of the drawn integrator alone, codes 0 and 63 | at least 50 deg | 70.8 deg | extracted | loop (signoff/integrator.toml), ff_hot |
 | DRC (KLayout deck and Magic) and LVS of the drawn integrator | zero errors, match | 0 errors, matched | layout | signoff/integrator.toml |
-| Model centre at code 23 against the transistors (model_agreement) | at most 1% | 0.06 to 0.12% | model | model, all three |
-| Model dies whose searched code meets the centre row (trim_yield) | at least 95% | 99.3 to 99.6% | model | model, all three |
-| Attenuation at 12.7 MHz below the centre, after trim (stretch) | at least 18 dB | 17.2 dB at ss_cold, missed; 19.1 at tt, 19.6 at ff_hot | model | model, all three |
+| Model centre at code 23 against the transistors (model_agreement) | at most 1% | 0.03 to 0.12% | model | model, all three |
+| Model dies whose searched code meets the centre row (trim_yield) | at least 95% | 99.1 to 99.6% | model | model, all three |
+| Attenuation at 12.7 MHz below the centre, after trim (stretch) | at least 18 dB | 16.7 dB at ss_cold, missed; 20.5 at tt, 21.5 at ff_hot | model | model, all three |
 
 The datasheet, `doc/datasheet.rst`, gives the same figures as a reference
 for integrators, with the trim procedure, the trim yield over model dies and
 the drift after trim.
 
-The trim bench searched code 23 at tt (untrimmed centre 10.669 MHz),
-code 4 at ss_cold (7.848 MHz untrimmed) and code 44 at ff_hot
-(13.757 MHz untrimmed), each by six two-tone transients on the extracted
+The trim bench searched code 23 at tt (untrimmed centre 10.634 MHz),
+code 4 at ss_cold (7.891 MHz untrimmed) and code 43 at ff_hot
+(13.578 MHz untrimmed), each by six two-tone transients on the extracted
 integrator. The supply rejection of every sample of that run, in dB, is
-33.13, 34.55, 30.65, 35.27, 38.32, 39.16, 41.01, 33.43, 32.83, 38.64, 34.31,
-39.85, 30.01, 31.88, 36.67, 36.24, 35.17, 24.83, 38.62 and 36.83 for samples
-1 to 20 (median 35.22 dB), against 44.72, 37.53, 42.77, 23.93, 36.27, 34.14,
-38.29, 32.84, 41.89, 40.88, 34.67, 40.43, 35.17, 34.39, 36.39, 37.66, 38.46,
-31.59, 39.97 and 34.97 dB (median 36.96 dB) for the first cut. Every change
-of the netlist redraws the samples, so the two lists compare as
+32.88, 39.70, 52.72, 40.81, 34.02, 31.77, 38.80, 38.10, 47.85, 36.19, 39.31,
+42.20, 42.95, 33.28, 48.45, 37.41, 37.25, 34.22, 43.08 and 44.83 for samples
+1 to 20 (median 39.05 dB), against 33.13, 34.55, 30.65, 35.27, 38.32, 39.16,
+41.01, 33.43, 32.83, 38.64, 34.31, 39.85, 30.01, 31.88, 36.67, 36.24, 35.17,
+24.83, 38.62 and 36.83 dB (median 35.22 dB) for the second cut. Every
+change of the netlist redraws the samples, so the two lists compare as
 distributions, not sample by sample.
 
 `make mismatch` runs the same bench over 60 samples of seed 1070
 (`signoff sim signoff/begif.toml psrr --corner tt --samples 60 --seed 1070`,
 then `python3 -m begif.mismatch build/mismatch/spec/values.csv`). On this
-revision it reads a worst of 27.17 dB, a median of 36.82 dB, and 5 samples
-under 30 dB (27.17, 27.73, 29.18, 29.20 and 29.94 dB), so the row is missed
-there too. The first cut read 27.8 dB, 35.9 dB and 8 samples on 60 samples
-of another seed.
+revision it reads a worst of 27.71 dB (sample 46), a median of 37.54 dB, and
+1 sample under 30 dB, so the target of 30 dB at the worst of that set is
+missed and stands in `signoff/pending`. The next worst samples read 30.62,
+30.87 and 31.95 dB. The second cut read 27.17 dB, 36.82 dB and 5 samples
+under 30 dB on the same set.
 
 ### Centre frequency shift from the schematic
 
@@ -172,9 +177,9 @@ integrator, because extraction supplies them):
 
 | Corner | Schematic f0 (MHz) | Extracted f0 (MHz) | Shift | Trimmed code, extracted |
 |---|---|---|---|---|
-| tt | 12.327 | 10.669 | -13.4% | 23 |
-| ss_cold | 9.100 | 7.848 | -13.8% | 4 |
-| ff_hot | 16.256 | 13.758 | -15.4% | 44 |
+| tt | 12.325 | 10.634 | -13.7% | 23 |
+| ss_cold | 9.198 | 7.891 | -14.2% | 4 |
+| ff_hot | 16.061 | 13.578 | -15.5% | 43 |
 
 The fixed branch of the bank (34 units) is sized for the extracted
 integrator, so a typical die centres near code 23 only with the extracted
@@ -191,7 +196,7 @@ integrator of the first cut (plain diode loads in the CMFB), the four loops
 of the first biquad were also measured once with an ideal inductor and
 capacitor at the same break, which takes the correction gates off the cmfb
 diode. This comparison was not rerun for the cross-coupled loads, whose
-loops cross over at 4.6 to 12.9 MHz at tt with 38 dB of gain at 1 kHz
+loops cross over at 4.7 to 13.1 MHz at tt with 44 dB of gain at 1 kHz
 (cmfb bench of the sign-off run).
 
 | Loop, code | Voltage and current injection | Ideal L and C |
@@ -208,33 +213,35 @@ The block benches below were run once at each corner and crossing with
 the outputs of one unit at VCM with its CMFB balanced and prints how far each
 device sits above its saturation voltage.
 
-| Margin above saturation (mV) | tt | ss_cold | ff_hot | ss 1.71 V 85 C | ff 1.89 V -40 C | ss, res and cap low | ff, res and cap high | sf 1.71 V 85 C | sf 1.89 V -40 C | fs 1.71 V 85 C | fs 1.89 V -40 C |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| pair | 876 | 652 | 1088 | 786 | 1019 | 756 | 986 | 720 | 778 | 1041 | 1043 |
-| source mirrors | 170 | 169 | 167 | 106 | 176 | 105 | 240 | 128 | 177 | 77 | 199 |
-| PMOS copy | 138 | 150 | 107 | 132 | 148 | 148 | 126 | 144 | 170 | 83 | 136 |
-| PMOS cascode | 239 | 251 | 243 | 137 | 420 | 223 | 244 | 192 | 495 | 79 | 306 |
-| NMOS copy | 144 | 128 | 145 | 186 | 110 | 162 | 129 | 157 | 129 | 151 | 122 |
-| NMOS cascode | 562 | 674 | 468 | 431 | 631 | 505 | 622 | 427 | 620 | 416 | 705 |
-| correction device | 122 | 143 | 84 | 139 | 111 | 148 | 95 | 148 | 164 | 64 | 97 |
-| VCM (mV) | 980 | 1004 | 953 | 943 | 952 | 934 | 1031 | 906 | 948 | 913 | 1041 |
+| Margin above saturation (mV) | tt | ss_cold | ff_hot | ss 1.71 V 85 C | ff 1.89 V -40 C | ss, res and cap low | ff, res and cap high | sf 1.71 V 85 C | sf 1.89 V -40 C | fs 1.71 V 85 C | fs 1.89 V -40 C | ff 1.71 V -40 C, res and cap high | ss 1.71 V 85 C, res and cap low |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pair | 881 | 656 | 1092 | 802 | 1019 | 765 | 991 | 732 | 778 | 1045 | 1043 | 805 | 829 |
+| source mirrors | 164 | 165 | 163 | 92 | 176 | 98 | 236 | 117 | 177 | 74 | 198 | 207 | 67 |
+| PMOS copy | 154 | 173 | 114 | 175 | 140 | 181 | 128 | 179 | 185 | 101 | 135 | 132 | 178 |
+| PMOS cascode | 251 | 244 | 276 | 141 | 441 | 219 | 273 | 195 | 483 | 110 | 327 | 227 | 170 |
+| NMOS copy | 143 | 126 | 145 | 182 | 111 | 159 | 130 | 153 | 127 | 150 | 123 | 98 | 183 |
+| NMOS cascode | 556 | 670 | 464 | 414 | 631 | 497 | 618 | 415 | 620 | 412 | 704 | 683 | 385 |
+| correction device | 139 | 166 | 91 | 183 | 103 | 181 | 97 | 183 | 179 | 81 | 95 | 95 | 187 |
+| VCM (mV) | 973 | 999 | 948 | 926 | 952 | 925 | 1027 | 893 | 948 | 909 | 1041 | 991 | 896 |
 
-The smallest margin is 64 mV, on the correction device at fs, 1.71 V, 85 C,
-where slow PMOS devices need the most room. There the VCM ceiling of the bias
-block (one PMOS threshold above VBPC) takes VCM 130 mV under the level that
-the pair replica alone would give, and the pair at twice its first width
-keeps the source mirrors 77 mV above saturation under that lower VCM. At tt
-the ceiling moves VCM by 7 mV. These runs are `signoff sim` of the ota_op
-bench on the schematic unit with `signoff/begif.toml`, `benches/crossings.toml`
-and `benches/skewed.toml`.
+The smallest margin is 67 mV, on the source mirrors at ss, 1.71 V, 85 C with
+res and cap low, where the VCM ceiling of the bias block (one PMOS threshold
+above VBPC) takes VCM lowest. The longer output cascodes of the third cut
+need more source-gate voltage, so VBPC sits about 70 mV lower than on the
+second cut to give the PMOS copies their room back, and a narrower clamp
+device keeps the ceiling where it was. These runs are `signoff sim` of the
+ota_op bench on the schematic unit with `signoff/begif.toml`,
+`benches/crossings.toml` and `benches/skewed.toml`.
 
 ### Skewed process corners
 
 The tone and trim benches ran once at sf and fs at two crossings of supply
 and temperature (`signoff sim benches/skewed.toml tone` and `... trim`,
-extracted integrator, outside CI), on the design of this revision. The tone
-run at fs, 1.71 V, 85 C was made before the fixed branch of the bank grew
-from 32 to 34 units, which does not move the common mode or the current.
+extracted integrator, outside CI) on the second cut, and the table below
+gives those runs. They were not rerun on the third cut, whose wider spread
+of 1/Q over temperature leaves less room at the cold crossings, so the
+skewed crossings are open in `signoff/pending`. Only the ota_op bench
+(above) was rerun there.
 
 | Corner | Common mode 10 us after power-up | Supply current | Trimmed code | Centre after trim | Bandwidth after trim | Gain after trim | IM3 |
 |---|---|---|---|---|---|---|---|
@@ -243,8 +250,8 @@ from 32 to 34 units, which does not move the common mode or the current.
 | fs, 1.71 V, 85 C | 19.8 mV | 1.52 mA | 27 | 10.631 MHz | 0.915 MHz | -1.71 dB | -67.9 dBc |
 | fs, 1.89 V, -40 C | 13.1 mV | 1.13 mA | 27 | 10.695 MHz | 0.772 MHz | 1.69 dB | -34.0 dBc |
 
-Every skewed crossing meets the centre, bandwidth, gain, IM3 and startup
-rows. The first cut missed three of them here: the common mode read 52 to
+On the second cut every skewed crossing met the centre, bandwidth, gain, IM3
+and startup rows. The first cut missed three of them here: the common mode read 52 to
 71 mV, the PMOS stack left saturation at fs, 1.71 V, 85 C (1.445 MHz and
 -9.3 dB after trim), and IM3 at fs, 1.89 V, -40 C read -30.8 dBc. The CMFB
 loads with cross-coupled devices, the VCM ceiling and the wider pair
@@ -255,7 +262,7 @@ least room, 14 kHz under the row's 1.0 MHz.
 
 The AC response above is generated by `make sim` (ac bench, extracted
 integrator, and begif/plot.py) and committed with them. It reads a centre of
-10.669 MHz, 0.853 MHz of bandwidth and 0.00 dB at code 23.
+10.634 MHz, 0.792 MHz of bandwidth and 1.26 dB at code 23.
 
 ## Model
 
@@ -280,46 +287,46 @@ corner (exact comparisons) and on 1000 generated dies (`begif/dies.py`, seed
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Centre at code 23, model (MHz) | 10.658 | 7.838 | 13.749 |
-| Centre at code 23, transistors (MHz) | 10.669 | 7.848 | 13.757 |
-| f0_error_pct | 0.107 | 0.122 | 0.064 |
-| Searched code, model / trim bench on transistors | 23 / 23 | 4 / 4 | 44 / 44 |
-| Centre after trim, model (MHz) | 10.658 | 10.678 | 10.700 |
-| Bandwidth after trim, model (MHz) | 0.853 | 0.961 | 0.811 |
-| Attenuation at 12.7 MHz, model (dB) | 19.1 | 17.2 | 19.6 |
-| IM3 after trim, model / transistors (dBc) | -46.2 / -42.5 | -47.5 / -40.2 | -45.1 / -45.2 |
-| Input-referred noise, model at the corner (uVrms, .noise estimate) | 1084 | 1132 | 1039 |
-| hit_pct, 1000 mismatch dies | 99.4 | 99.6 | 99.3 |
-| Error at code 23 over the dies, worst / spread (%) | -6.4 / 2.0 | -31.2 / 1.5 | +36.3 / 2.5 |
-| Error after trim over the dies, worst / spread (%) | -1.86 / 0.48 | -2.05 / 0.59 | -2.14 / 0.39 |
+| Centre at code 23, model (MHz) | 10.624 | 7.881 | 13.574 |
+| Centre at code 23, transistors (MHz) | 10.634 | 7.891 | 13.578 |
+| f0_error_pct | 0.091 | 0.116 | 0.029 |
+| Searched code, model / trim bench on transistors | 23 / 23 | 4 / 4 | 43 / 43 |
+| Centre after trim, model (MHz) | 10.624 | 10.721 | 10.709 |
+| Bandwidth after trim, model (MHz) | 0.792 | 0.972 | 0.715 |
+| Attenuation at 12.7 MHz, model (dB) | 20.5 | 16.7 | 21.5 |
+| IM3 after trim, model / transistors (dBc) | -45.3 / -41.0 | -49.1 / -41.4 | -42.2 / -41.6 |
+| Input-referred noise, model at the corner (uVrms, .noise estimate) | 1027 | 1147 | 946 |
+| hit_pct, 1000 mismatch dies | 99.6 | 99.1 | 99.4 |
+| Error at code 23 over the dies, worst / spread (%) | -6.7 / 2.0 | -30.8 / 1.5 | +36.8 / 2.6 |
+| Error after trim over the dies, worst / spread (%) | -1.83 / 0.47 | -2.19 / 0.59 | -2.41 / 0.38 |
 
 A die moves the gm of each of its four integrators by its own normal draw of
 3.82%, twice the 1.91% spread of the centre that the first cut showed over
 the 20 mismatch samples of the psrr bench (1.15% on the second cut), and each
 comparison of the search is off by up to 0.1 dB.
-Every miss (6 at tt, 4 at ss_cold and 7 at ff_hot) lies below the row and is
+Every miss (4 at tt, 9 at ss_cold and 6 at ff_hot) lies below the row and is
 listed in the bench log with its draws, its code and its centre before and
 after trim. About tt a second set of dies spreads gm by 0.82 to 1.18 and
 capacitance by 0.885 to 1.115, a centre of 0.74 to 1.33 times typical, which
-covers the three corners and the slow-hot and fast-cold crossings (0.77 and
-1.32 times typical by the codes they trim to). hit_global_pct reads 98.6%,
-and 3 of its 14 misses sit at code 15, where the bank's step to code 16 is
-1.55 units because its small bits carry the fixed
-parasitic of their pull-down. The output offset, which trim does not change,
-reads 27.5 mV at worst and 16.0 mV rms over the 20 mismatch samples of the
-psrr bench.
+covers the three corners and the slow-hot and fast-cold crossings.
+hit_global_pct reads 98.6%, and 3 of its 14 misses sit at code 15, where the
+bank's step to code 16 is 1.55 units because its small bits carry the fixed
+parasitic of their pull-down. One of those (die 650) lands above the row, at
+10.865 MHz. The output offset, which trim does not change, reads 46.0 mV at
+worst and 17.0 mV rms over the 20 mismatch samples of the psrr bench.
 
 The model's IM3 comes from the static gm curve alone and reads up to 7.3 dB
 better than the transistors at ss_cold, so the IM3 row stays judged on the
-transistors. At 85 C (tt, `make drift`) the model's noise reads 1191 uVrms,
-against 1188 from .noise on the whole filter.
+transistors. At 85 C (tt, `make drift`) the model's noise reads 1053 uVrms,
+against 1053 from .noise on the whole filter.
 
-A die trimmed at 27 C to code 23 reads 10.658 MHz on the model, 10.285 MHz
-at -40 C and 10.690 MHz at 85 C (`make drift`, model and codes benches at tt
-at both temperatures). The transistors at code 23 read 10.669, 10.296 and
-10.702 MHz, so the centre falls by about 0.05% per kelvin below room
-temperature and barely moves above it, and the datasheet asks for a new trim
-after the die cools by 10 K.
+A die trimmed at 27 C to code 23 reads 10.624 MHz on the model, 10.132 MHz
+at -40 C and 10.783 MHz at 85 C (`make drift`, model and codes benches at tt
+at both temperatures). The transistors at code 23 read 10.634, 10.143 and
+10.789 MHz, -4.62% and +1.46%, against -3.49% and +0.31% on the second cut.
+The cause is traced in `doc/failures.rst`: the copy chain of the unit loses
+gain at cold, and the lower VBPC of each cut gives it less room. The
+datasheet asks for a new trim after the die cools by 8 K or warms by 20 K.
 
 The figures above are those of the model bench in the sign-off run of CI,
 and `signoff sim signoff/begif.toml model` at each corner prints the same.
@@ -386,11 +393,14 @@ released.
 ## Open items
 
 `signoff/pending` lists every figure that is not met yet and every part that
-is not built yet, and CI prints it. One item remains: supply rejection,
-24.8 dB at the worst of the 20 mismatch samples against the specification's
-30 dB. The ripple budget in `doc/failures.rst` shows the ripple current
-spread over every device group of the units, so larger devices and a larger
-scale cannot reach the 33 dB target, and the next cut changes the unit's
-structure. The design review, with the bench that covers each finding, is
-in `doc/design_review.rst`, and the failures met while designing are in
-`doc/failures.rst`.
+is not built yet, and CI prints it. Every row of the specification is met in
+the sign-off run. The project's own items that stay open are supply
+rejection at the worst of the 60-sample set of `make mismatch` (27.71 dB),
+the trimmed bandwidth at the two crossings of passives against transistors
+at the ends of temperature and the tone and trim runs at the skewed
+crossings, neither of them rerun on the third cut, and the sixth-order mode
+and the tuning loop of the specification's later version, which are not
+built yet. The ripple current by source, the levers tried and the bandwidth
+spread that the third cut costs are in `doc/failures.rst`, and the design
+review, with the bench that covers each finding, is in
+`doc/design_review.rst`.
