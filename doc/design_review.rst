@@ -14,14 +14,11 @@ and the proposed netlists only, and worked its cases on a one-node deck of
 its own. T-1 to T-5 come from a review of the plan for the third cut, the
 sixth-order mode and the tuning loop. T-1, T-2, T-4 and T-5 concern parts
 that are not built yet, and their covering runs are named for when they are.
-The third cut itself (longer PMOS output cascodes, the lower VBPC with its
-narrower clamp, and the shorter damping resistor) was given with the
-specification, the plan and the proposed netlists to one more reviewer
-before the filter runs. That review had not returned its findings when this
-revision was closed, so no finding of it stands in the table. The headroom,
-bandwidth, CMFB and supply-rejection cases that it was to work were run
-here instead (ota_op at every corner, crossing and skewed crossing, the
-trim, cmfb and psrr rows of the sign-off run, doc/failures.rst).
+T3-1 to T3-4 come from a review of the third cut itself (longer PMOS
+output cascodes, the lower VBPC with its narrower clamp, and the shorter
+damping resistor), given with the specification, the plan and the proposed
+netlists to one reviewer, who worked its cases on the schematic. Its
+findings came back after the unit had been drawn and the sign-off run made.
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +357,42 @@ trim, cmfb and psrr rows of the sign-off run, doc/failures.rst).
        idle outside a calibration.
      - supply_current row at tt for the fourth-order filter (tone bench).
        The sixth-order current row will cover the rest.
+   * - T3-1
+     - high
+     - The longer cascodes add 11 mrad a unit when cold and 15 to 16 mrad
+       when hot, so the trimmed bandwidth over nine corners and crossings
+       spreads over 0.285 MHz against 0.238 MHz before (bandwidth bench,
+       schematic), 0.0414 of 1/Q against the row's window of 0.043.
+     - No change in this revision. The damping was set on the extracted
+       integrator so that ss_cold and ff_hot both pass, with 30 and 15 kHz
+       to spare. Cascodes of W = 3, L = 1 um would add less lag.
+     - bandwidth row (trim bench, 0.715 to 0.970 MHz); the crossings of
+       passives against transistors and the skewed crossings stay open in
+       signoff/pending.
+   * - T3-2
+     - medium
+     - A damping resistor of 128 kohm gives back only about 40% of what the
+       lag and the lower output conductance take out of 1/Q, so tt would trim
+       to about 0.68 MHz and ff_hot to about 0.61 MHz.
+     - The damping was set on the extracted integrator, at 100 kohm.
+     - bandwidth row (trim bench at the three corners).
+   * - T3-3
+     - high
+     - The whole change gains 3.1 dB of supply rejection on the schematic
+       (32.92 and 41.84 dB at the worst and median of 20 samples of seed
+       1070), not the 5.8 dB of the cascodes alone, so the drawn cell sits
+       near 30 dB.
+     - No change. The sign-off draw reads 31.77 dB, and the 60-sample set
+       reads 27.71 dB in its worst sample and stays open. VBPC and VCMFB
+       that follow VDD are the next lever (ripple table in
+       doc/failures.rst).
+     - supply_rejection row; `make mismatch`; supply_rejection_60 in
+       signoff/pending.
+   * - T3-4
+     - low
+     - VBPC falls by 77 to 117 mV at the slow and hot corners, not about
+       70 mV, and VCM by 13 to 18 mV. At ss, 1.71 V, 85 C with res and cap
+       low the source mirrors keep 37 mV at the peak of two 100 mVpp tones
+       (49 mV before), still in saturation.
+     - No change. Every DC margin is at least 67 mV.
+     - ota_op at every corner, crossing and skewed crossing (README).
