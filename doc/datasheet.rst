@@ -219,15 +219,14 @@ rows, are missed. Supply rejection meets the specification's 30 dB in the
 20 samples of the sign-off run (median 39.1 dB), but reads 27.7 dB in the
 worst of 60 samples of another seed, so a die can fall short of it. The
 figures hold at the three corners above and at the crossings named in the
-table. At the skewed process corners (sf and fs, at 1.71 V and 85 C and at
-1.89 V and -40 C) every device of the unit keeps at least 74 mV above
-saturation (ota_op bench, schematic), but the trimmed filter was not run
-there on this revision. The bandwidth at ss_cold and ff_hot lies 30 and
-15 kHz inside the row. The crossings of passives against transistors at
-the ends of temperature (ff, 1.71 V, -40 C with resistors and capacitors
-high, and ss, 1.71 V, 85 C with them low) were not run on this revision, and
-the second cut already read 1.057 and 0.730 MHz there, so a die at those
-crossings can leave the bandwidth row. The plots
+table. The bandwidth at ss_cold and ff_hot lies 30 and 15 kHz inside the
+row. At the skewed process corners (sf and fs, at 1.71 V and 85 C and at
+1.89 V and -40 C) and at the crossings of passives against transistors at
+the ends of temperature, the trim bench on the extracted integrator (run
+once, outside CI) meets every row except the bandwidth at two of them. It
+reads 1.028 MHz at sf, 1.89 V, -40 C, and 0.658 MHz with 4.82 dB of gain
+at ss, 1.71 V, 85 C with resistors and capacitors low, so a die there can
+leave the bandwidth row (README, "Skewed process corners and crossings"). The plots
 below are drawn by begif/plot.py (`make datasheet-plots`) from the same
 sign-off run and from the codes bench at the three corners, and the layout
 by `make layout-plot`.

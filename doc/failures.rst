@@ -562,3 +562,42 @@ of 40.32 um, and the damping at 147 kohm to keep 0.852 MHz at tt, the
 bandwidth bench read 1.127 MHz at ss_cold and 0.704 MHz at ff_hot, a wider
 spread. The switch resistance follows the NMOS process corner, while the
 lag follows mostly the temperature, so the switches stay as drawn.
+
+Bandwidth at the skewed corners and crossings of the third cut
+--------------------------------------------------------------
+
+The trim bench on the extracted integrator of the third cut, run once at
+the skewed process corners and at the two crossings of passives against
+transistors at the ends of temperature (`signoff sim benches/skewed.toml
+trim` and `signoff sim benches/crossings.toml trim`, outside CI), leaves the
+bandwidth row at two of them. At ss, 1.71 V, 85 C with res and cap low it
+trims to 0.658 MHz with +4.82 dB of gain, past the function row's 4 dB as
+well, and at sf, 1.89 V, -40 C to 1.028 MHz. Their ratio of 1.56 is wider
+than the row's 1.0 to 0.7 MHz, so no damping resistor serves both. The
+other crossing, ff, 1.71 V, -40 C with res and cap high, now reads
+0.980 MHz (1.057 MHz on the second cut). The tables are in the README.
+
+The bandwidth bench on the schematic (AC amplitude search, damping at
+100 kohm) splits the spread by cause. At tt it reads 1.089 MHz at -40 C and
+0.923 MHz at 85 C, so temperature alone spans 0.166 MHz, and this is the
+units' lag. The four extreme corners read 1.170 MHz (ss_cold), 0.869 MHz
+(ff_hot), 1.126 MHz (ff, 1.71 V, -40 C, res and cap high) and 0.893 MHz
+(ss, 1.71 V, 85 C, res and cap low). The extracted integrator spreads
+further than the schematic.
+
+The bank's phase lead was the third attempt on the spread. About 80% of
+each branch's zero time constant is its series poly (at tt, branch 0 has
+2.12 kohm of poly and 0.56 kohm of switch), and the product of poly and MIM
+follows the res and cap corners, which ss_cold carries high and ff_hot low.
+The switch alone holds its resistance at the locked corners (526, 559 and
+559 ohm at ss -40 C, tt 27 C and ff 85 C for w = 1.26 um) and rises at slow
+and hot (857 ohm at ss 85 C, 348 ohm at ff -40 C). With every series poly
+of the bank removed and the damping unchanged, the same four corners read
+1.057, 0.799, 1.008 and 0.823 MHz (tt: 1.001 and 0.828 MHz at -40 and
+85 C), so the spread narrows from 0.301 to 0.258 MHz. The extracted
+corners above span 0.370 MHz against the row's 0.300 MHz, so 0.043 MHz is
+not enough alone, and the bank stays as drawn in this revision. A poly with a smaller temperature coefficient in the damping
+resistor was also checked and does not help: in the kit's models a
+res_high_po_0p35 of l = 1 um rises 3.1e-4 per kelvin against 5.1e-4 at
+l = 100 um, 2.5% over the whole range. The temperature share needs less lag
+in the unit itself, and both misses stay open in signoff/pending.

@@ -233,30 +233,34 @@ device keeps the ceiling where it was. These runs are `signoff sim` of the
 ota_op bench on the schematic unit with `signoff/begif.toml`,
 `benches/crossings.toml` and `benches/skewed.toml`.
 
-### Skewed process corners
+### Skewed process corners and crossings
 
-The tone and trim benches ran once at sf and fs at two crossings of supply
-and temperature (`signoff sim benches/skewed.toml tone` and `... trim`,
-extracted integrator, outside CI) on the second cut, and the table below
-gives those runs. They were not rerun on the third cut, whose wider spread
-of 1/Q over temperature leaves less room at the cold crossings, so the
-skewed crossings are open in `signoff/pending`. Only the ota_op bench
-(above) was rerun there.
+The tone and trim benches ran once on the third cut at sf and fs at two
+crossings of supply and temperature (`signoff sim benches/skewed.toml tone`
+and `... trim`), and the trim bench at the two crossings of passives against
+transistors at the ends of temperature (`signoff sim benches/crossings.toml
+trim --corner ff_cold_highrc` and `ss_hot_lowrc`), all on the extracted
+integrator and outside CI.
 
 | Corner | Common mode 10 us after power-up | Supply current | Trimmed code | Centre after trim | Bandwidth after trim | Gain after trim | IM3 |
 |---|---|---|---|---|---|---|---|
-| sf, 1.71 V, 85 C | 20.0 mV | 1.46 mA | 20 | 10.620 MHz | 0.914 MHz | -1.83 dB | -64.8 dBc |
-| sf, 1.89 V, -40 C | 21.8 mV | 1.12 mA | 15 | 10.681 MHz | 0.986 MHz | -2.65 dB | -43.3 dBc |
-| fs, 1.71 V, 85 C | 19.8 mV | 1.52 mA | 27 | 10.631 MHz | 0.915 MHz | -1.71 dB | -67.9 dBc |
-| fs, 1.89 V, -40 C | 13.1 mV | 1.13 mA | 27 | 10.695 MHz | 0.772 MHz | 1.69 dB | -34.0 dBc |
+| sf, 1.71 V, 85 C | 16.6 mV | 1.48 mA | 21 | 10.717 MHz | 0.822 MHz | 0.52 dB | -53.7 dBc |
+| sf, 1.89 V, -40 C | 20.0 mV | 1.13 mA | 15 | 10.642 MHz | 1.028 MHz | -3.48 dB | -45.4 dBc |
+| fs, 1.71 V, 85 C | 22.8 mV | 1.53 mA | 27 | 10.655 MHz | 0.739 MHz | 2.50 dB | -56.3 dBc |
+| fs, 1.89 V, -40 C | 14.0 mV | 1.12 mA | 25 | 10.679 MHz | 0.730 MHz | 2.69 dB | -32.6 dBc |
+| ff, 1.71 V, -40 C, res and cap high | not run | not run | 7 | 10.655 MHz | 0.980 MHz | -2.96 dB | -50.2 dBc |
+| ss, 1.71 V, 85 C, res and cap low | not run | not run | 45 | 10.735 MHz | 0.658 MHz | 4.82 dB | -32.8 dBc |
 
-On the second cut every skewed crossing met the centre, bandwidth, gain, IM3
-and startup rows. The first cut missed three of them here: the common mode read 52 to
-71 mV, the PMOS stack left saturation at fs, 1.71 V, 85 C (1.445 MHz and
--9.3 dB after trim), and IM3 at fs, 1.89 V, -40 C read -30.8 dBc. The CMFB
-loads with cross-coupled devices, the VCM ceiling and the wider pair
-(ota_op above) are the fixes. The bandwidth at sf, 1.89 V, -40 C has the
-least room, 14 kHz under the row's 1.0 MHz.
+Two of them leave the bandwidth row. At sf, 1.89 V, -40 C the bandwidth
+reads 1.028 MHz, and at ss, 1.71 V, 85 C with res and cap low 0.658 MHz,
+with 4.82 dB of gain, past the function row's 4 dB too. The ratio between
+them is wider than the row's, so the damping cannot serve both, and both
+stay open in `signoff/pending`. The lag of the third cut's longer cascodes
+spreads 1/Q over temperature (`doc/failures.rst`, "Bandwidth at the skewed
+corners and crossings of the third cut"). IM3 keeps 0.6 and 0.8 dB to the
+row's -32 dBc at fs, 1.89 V, -40 C and at the slow, hot crossing. Every
+other row is met. The second cut read 0.986 MHz at sf, 1.89 V, -40 C, and
+1.057 and 0.730 MHz at the two crossings of passives against transistors.
 
 ![AC response at code 23, tt](doc/ac_response.png)
 
@@ -396,9 +400,8 @@ released.
 is not built yet, and CI prints it. Every row of the specification is met in
 the sign-off run. The project's own items that stay open are supply
 rejection at the worst of the 60-sample set of `make mismatch` (27.71 dB),
-the trimmed bandwidth at the two crossings of passives against transistors
-at the ends of temperature and the tone and trim runs at the skewed
-crossings, neither of them rerun on the third cut, and the sixth-order mode
+the trimmed bandwidth at ss, 1.71 V, 85 C with res and cap low (0.658 MHz,
+with 4.82 dB of gain) and at sf, 1.89 V, -40 C (1.028 MHz), and the sixth-order mode
 and the tuning loop of the specification's later version, which are not
 built yet. The ripple current by source, the levers tried and the bandwidth
 spread that the third cut costs are in `doc/failures.rst`, and the design
