@@ -40,16 +40,17 @@ xn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42
 xn4 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* bypass: vbpc follows vdd, the vcm replica held to vss; eight vbpc
+* bypass: vbpc follows vdd, the vcm replica held to vss. Eight vbpc
 * capacitors (7.7 pf) in place of two lift the worst of 60 mismatch
-* samples by 1.3 db of supply rejection
-xc4 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc5 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc7 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc8 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc9 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc10 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc11 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc12 vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* samples by 1.3 db of supply rejection; their bottom plates sit on vdd so
+* that the plates' substrate capacitance stays off vbpc
+xc4 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc5 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc7 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc8 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc9 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc10 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc11 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc12 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends bias

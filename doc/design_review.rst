@@ -19,6 +19,10 @@ output cascodes, the lower VBPC with its narrower clamp, and the shorter
 damping resistor), given with the specification, the plan and the proposed
 netlists to one reviewer, who worked its cases on the schematic. Its
 findings came back after the unit had been drawn and the sign-off run made.
+Q-1 to Q-4 come from a review of a capacitor bank without its series poly,
+which was not adopted, and P-1 to P-5 from a review of the larger VBPC
+bypass in the bias block, which was. Each reviewer had the specification,
+the plan and the proposed netlist, and worked its cases on decks of its own.
 
 .. list-table::
    :header-rows: 1
@@ -396,3 +400,86 @@ findings came back after the unit had been drawn and the sign-off run made.
        (49 mV before), still in saturation.
      - No change. Every DC margin is at least 67 mV.
      - ota_op at every corner, crossing and skewed crossing (README).
+   * - Q-1
+     - high
+     - Without the series poly the bank's lead spans 0.9 to 2.9 mrad an
+       integrator over the corners, against 5.4 to 13.2 mrad, and 1/Q
+       spreads over 0.049 instead of 0.058 across tt, ss_cold, ff_hot and
+       the three slow and fast crossings (whole-filter AC, schematic). The
+       window of the bandwidth row is 0.043, so the fast, cold crossing
+       with res and cap high stays above 1.0 MHz.
+     - Not adopted in this revision. The bandwidth bench agrees (spread
+       0.301 to 0.258 MHz over four corners), and the rest of the spread
+       lies in the units' lag over temperature.
+     - bandwidth_rc_crossings and skewed_crossings in signoff/pending;
+       trim bench at benches/crossings.toml and benches/skewed.toml.
+   * - Q-2
+     - medium
+     - The bank is drawn inside the integrator, and the patch of the
+       bank_bits_swapped fault carries the poly lines as context, so a
+       netlist change alone fails LVS and leaves the fault unbuilt.
+     - A bank change is redrawn, re-extracted and the patch re-based with it.
+     - signoff/integrator.toml (LVS); bank_bits_swapped fault.
+   * - Q-3
+     - low
+     - The plan's Q budget and the model take the lead as the poly's R
+       times C, and the bank comment gives tau_z as 0.14 ns.
+     - The model takes the lead from the bank's AC result at each corner,
+       so it follows any bank.
+     - model_agreement and trim_yield rows.
+   * - Q-4
+     - low
+     - No fault found in the switch-only bank. The switch carries 0.08 mV
+       at 10.7 MHz (0.33 mV with the poly), IM3 from the bank is near
+       -57 dBc with four nodes adding, the trim range and step move by
+       under 0.5%, the lead stays flat with code to 0.04 mrad, and the
+       bank's noise power changes by about 2%.
+     - None.
+     - range, trim and noise benches.
+   * - P-1
+     - high
+     - VBPC misses the 10.7 MHz ripple by 9.1% with two capacitors and by
+       3.3% with eight, on a floor of 3.1% that it misses at 10 kHz too.
+       On four single dies the figure moved by -6.0 to +1.1 dB.
+     - Judged on the 60-sample set and the sign-off draw instead (P-2).
+       The 60-sample worst rises from 27.71 to 29.04 dB and its median from
+       37.54 to 38.08 dB, and the sign-off draw's worst from 31.77 to
+       32.52 dB with its median from 39.05 to 38.36 dB. These moves are
+       of the order of the sets' own scatter (the median of 60 carries
+       about 0.6 dB), so the bypass is kept as a small gain on the tail and
+       the 60-sample target stays open.
+     - supply_rejection row; `make mismatch`; supply_rejection_60 in
+       signoff/pending.
+   * - P-2
+     - medium
+     - The kit's MIM model draws one mismatch value a capacitor, and the
+       bias block comes first in the netlist, so six new capacitors redraw
+       every later device. One seed before and after is two different dies
+       (18.5 dB apart on one seed with the capacitors placed first or last).
+     - Changes are compared as distributions over the fixed 60-sample set
+       and the sign-off draw, never sample by sample.
+     - `make mismatch`; README, "Supply rejection".
+   * - P-3
+     - low
+     - At ss_cold the larger bypass needs about 14.7 uA during the 1 us
+       supply ramp against the 6.7 uA of its diode's current source, so
+       VBPC rides up to 1.077 V and settles within 5 mV at 3.6 us, not
+       1.8 us. A correction device leaves saturation from 1.1 to 1.9 us.
+     - None needed. The common mode reads 5.57 mV 10 us after the ramp.
+     - startup row (tone bench at ss_cold).
+   * - P-4
+     - low
+     - Written as vdd to vbpc, every capacitor has its bottom plate on
+       VBPC, and a drawn 22 x 22 um MIM puts 11.3 fF of bottom plate on the
+       substrate, 90 fF on VBPC for eight.
+     - Every VBPC capacitor is written from vbpc to vdd, with its bottom
+       plate on VDD.
+     - psrr bench once the bias block is drawn.
+   * - P-5
+     - low
+     - No fault found at a supply step of 1.71 to 1.89 V in 20 ns (every
+       margin within 7 mV of before), at the VCM clamp (its gate follows
+       the ripple to 1.81% against 1.70%) or in noise. The bias block grows
+       by 2,904 um2 of capacitor.
+     - None.
+     - tone bench; supply_current row.

@@ -543,6 +543,26 @@ the damping resistor across node A, 100 kohm in place of 170 kohm. On the
 extracted integrator the sign-off draw (20 samples at tt) reads 31.38 dB at
 the worst with the damping at 90 kohm and 31.77 dB at 100 kohm.
 
+A larger VBPC bypass followed as the fifth attempt. The ripple table ranks
+VBPC second among the sources of the copy-drain error, and holding it to
+VDD with an ideal 1 nF gave +3.3 dB at the median of three extracted
+samples. In the bias block, which is not drawn, six more MIM capacitors of
+22 x 22 um join the two from VDD to VBPC, 7.7 pF in all. On the 60 samples
+of seed 1070 (`make mismatch`, extracted) the worst sample rises from
+27.71 dB to 29.04 dB, the median from 37.54 dB to 38.08 dB, and the count
+under 33 dB falls from 6 to 4, under 35 dB from 17 to 12. One sample stays
+under 30 dB. Single samples move by up to 18 dB either way (sample 46 from
+27.71 to 39.33 dB, sample 8 from 48.21 to 29.04 dB), because the residual
+is a sum of mismatch terms and the bypass changes one of them, so only the
+distributions compare. The sign-off draw of 20 samples reads 32.52 dB at
+the worst (sample 14) and 38.36 dB at the median, against 31.77 and
+39.05 dB. Startup (1.38, 5.57 and 5.56 mV at tt, ss_cold and ff_hot), the
+supply current (1.327 mA at tt) and the noise (1053 uVrms) are unchanged
+(tone and noise benches). The bypass stays, and the 60-sample target stays
+open. VCMFB, the other half of the +7.6 dB in the table, is the CMFB loop's
+own output. A capacitor large enough to hold it at 10.7 MHz would also take
+the loop's crossover (1.6 to 3.8 MHz today) far lower, so it was not tried.
+
 Q spread with the longer cascodes
 ---------------------------------
 
