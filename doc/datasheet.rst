@@ -134,7 +134,7 @@ value over the three.
      - trim, all three
    * - Gain at 10.7 MHz from power-up at code 23
      - -3 to 3 dB
-     - 0.83 dB
+     - 0.88 dB
      - extracted
      - tone, tt
    * - IM3, tones at 10.6 and 10.8 MHz, 100 mVpp each
@@ -155,7 +155,7 @@ value over the three.
    * - Supply rejection of 10.7 MHz ripple through 1 ohm and 3 nH, worst of
        20 mismatch samples
      - at least 30 dB
-     - 31.8 dB
+     - 32.5 dB
      - extracted
      - psrr, tt
    * - Output offset over 20 mismatch samples
@@ -216,7 +216,7 @@ The transistor figures are those of the sign-off run of `signoff run
 signoff/begif.toml` in a clean-clone CI run, and the model figures are those
 of its model bench. The noise and the attenuation at ss_cold, both stretch
 rows, are missed. Supply rejection meets the specification's 30 dB in the
-20 samples of the sign-off run (median 39.1 dB), but reads 27.7 dB in the
+20 samples of the sign-off run (median 38.4 dB), but reads 29.0 dB in the
 worst of 60 samples of another seed, so a die can fall short of it. The
 figures hold at the three corners above and at the crossings named in the
 table. The bandwidth at ss_cold and ff_hot lies 30 and 15 kHz inside the

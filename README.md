@@ -129,9 +129,9 @@ here. Model figures come from the model bench of the same run.
 | IM3, 10.6 and 10.8 MHz at 100 mVpp each | at most -32 dBc | -41.0 dBc | extracted | trim, tt |
 | Gain after trim (function) | -4 to 4 dB | -1.93 to 2.98 dB | extracted | trim, all three |
 | CMFB phase margin, 4 loops at codes 0 and 63 | at least 50 deg | 71.4 deg | extracted | cmfb, ff_hot |
-| Supply rejection, worst of 20 mismatch samples | at least 30 dB | 31.8 dB | extracted | psrr, tt sample 6 |
+| Supply rejection, worst of 20 mismatch samples | at least 30 dB | 32.5 dB | extracted | psrr, tt sample 14 |
 | Supply current | at most 2.0 mA | 1.327 mA | extracted | tone, tt |
-| Gain at 10.7 MHz from power-up, code 23 (function_typical) | -3 to 3 dB | 0.83 dB | extracted | tone, tt |
+| Gain at 10.7 MHz from power-up, code 23 (function_typical) | -3 to 3 dB | 0.88 dB | extracted | tone, tt |
 | Common mode 10 us after the supply ramp (startup) | at most 50 mV | 5.6 mV | extracted | tone, ss_cold |
 | Trim range up, code 23 to 0 | at least 30% | 42.7% | extracted | range, ff_hot |
 | Trim range down, code 23 to 63 | at least 30% | 34.7% | extracted | range, ff_hot |
@@ -152,22 +152,23 @@ The trim bench searched code 23 at tt (untrimmed centre 10.634 MHz),
 code 4 at ss_cold (7.891 MHz untrimmed) and code 43 at ff_hot
 (13.578 MHz untrimmed), each by six two-tone transients on the extracted
 integrator. The supply rejection of every sample of that run, in dB, is
-32.88, 39.70, 52.72, 40.81, 34.02, 31.77, 38.80, 38.10, 47.85, 36.19, 39.31,
-42.20, 42.95, 33.28, 48.45, 37.41, 37.25, 34.22, 43.08 and 44.83 for samples
-1 to 20 (median 39.05 dB), against 33.13, 34.55, 30.65, 35.27, 38.32, 39.16,
-41.01, 33.43, 32.83, 38.64, 34.31, 39.85, 30.01, 31.88, 36.67, 36.24, 35.17,
-24.83, 38.62 and 36.83 dB (median 35.22 dB) for the second cut. Every
-change of the netlist redraws the samples, so the two lists compare as
-distributions, not sample by sample.
+34.55, 41.61, 37.32, 42.44, 37.45, 43.29, 34.24, 40.18, 42.44, 36.65, 44.55,
+38.73, 46.84, 32.52, 34.83, 44.55, 37.99, 35.84, 35.60 and 41.98 for samples
+1 to 20 (median 38.36 dB). With two VBPC capacitors in place of eight the
+third cut read a worst of 31.77 dB and a median of 39.05 dB, and the second
+cut 24.83 dB and 35.22 dB. Every change of the netlist redraws the samples,
+because the kit's MIM model draws a mismatch value for every capacitor, so
+the lists compare as distributions, not sample by sample.
 
 `make mismatch` runs the same bench over 60 samples of seed 1070
 (`signoff sim signoff/begif.toml psrr --corner tt --samples 60 --seed 1070`,
 then `python3 -m begif.mismatch build/mismatch/spec/values.csv`). On this
-revision it reads a worst of 27.71 dB (sample 46), a median of 37.54 dB, and
+revision it reads a worst of 29.04 dB (sample 8), a median of 38.08 dB, and
 1 sample under 30 dB, so the target of 30 dB at the worst of that set is
-missed and stands in `signoff/pending`. The next worst samples read 30.62,
-30.87 and 31.95 dB. The second cut read 27.17 dB, 36.82 dB and 5 samples
-under 30 dB on the same set.
+missed and stands in `signoff/pending`. The next worst samples read 30.09,
+30.91 and 31.38 dB, and 4 samples fall under 33 dB. With two VBPC
+capacitors the set read 27.71 dB, 37.54 dB and 6 samples under 33 dB, and
+the second cut 27.17 dB, 36.82 dB and 5 samples under 30 dB.
 
 ### Centre frequency shift from the schematic
 
@@ -399,7 +400,7 @@ released.
 `signoff/pending` lists every figure that is not met yet and every part that
 is not built yet, and CI prints it. Every row of the specification is met in
 the sign-off run. The project's own items that stay open are supply
-rejection at the worst of the 60-sample set of `make mismatch` (27.71 dB),
+rejection at the worst of the 60-sample set of `make mismatch` (29.04 dB),
 the trimmed bandwidth at ss, 1.71 V, 85 C with res and cap low (0.658 MHz,
 with 4.82 dB of gain) and at sf, 1.89 V, -40 C (1.028 MHz), and the sixth-order mode
 and the tuning loop of the specification's later version, which are not
