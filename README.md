@@ -238,10 +238,11 @@ ota_op bench on the schematic unit with `signoff/begif.toml`,
 
 The tone and trim benches ran once on the third cut at sf and fs at two
 crossings of supply and temperature (`signoff sim benches/skewed.toml tone`
-and `... trim`), and the trim bench at the two crossings of passives against
-transistors at the ends of temperature (`signoff sim benches/crossings.toml
-trim --corner ff_cold_highrc` and `ss_hot_lowrc`), all on the extracted
-integrator and outside CI.
+and `... trim`) and at the two crossings of passives against transistors at
+the ends of temperature (`signoff sim benches/crossings.toml tone --corner
+ff_cold_highrc`, `... trim`, and the same at `ss_hot_lowrc`), all on the
+extracted integrator and outside CI. These runs predate the larger VBPC
+bypass, which changes no figure of the trimmed filter at the locked corners.
 
 | Corner | Common mode 10 us after power-up | Supply current | Trimmed code | Centre after trim | Bandwidth after trim | Gain after trim | IM3 |
 |---|---|---|---|---|---|---|---|
@@ -249,8 +250,8 @@ integrator and outside CI.
 | sf, 1.89 V, -40 C | 20.0 mV | 1.13 mA | 15 | 10.642 MHz | 1.028 MHz | -3.48 dB | -45.4 dBc |
 | fs, 1.71 V, 85 C | 22.8 mV | 1.53 mA | 27 | 10.655 MHz | 0.739 MHz | 2.50 dB | -56.3 dBc |
 | fs, 1.89 V, -40 C | 14.0 mV | 1.12 mA | 25 | 10.679 MHz | 0.730 MHz | 2.69 dB | -32.6 dBc |
-| ff, 1.71 V, -40 C, res and cap high | not run | not run | 7 | 10.655 MHz | 0.980 MHz | -2.96 dB | -50.2 dBc |
-| ss, 1.71 V, 85 C, res and cap low | not run | not run | 45 | 10.735 MHz | 0.658 MHz | 4.82 dB | -32.8 dBc |
+| ff, 1.71 V, -40 C, res and cap high | 1.6 mV | 1.26 mA | 7 | 10.655 MHz | 0.980 MHz | -2.96 dB | -50.2 dBc |
+| ss, 1.71 V, 85 C, res and cap low | 2.0 mV | 1.33 mA | 45 | 10.735 MHz | 0.658 MHz | 4.82 dB | -32.8 dBc |
 
 Two of them leave the bandwidth row. At sf, 1.89 V, -40 C the bandwidth
 reads 1.028 MHz, and at ss, 1.71 V, 85 C with res and cap low 0.658 MHz,
