@@ -402,8 +402,8 @@ the plan and the proposed netlist, and worked its cases on decks of its own.
      - ota_op at every corner, crossing and skewed crossing (README).
    * - Q-1
      - high
-     - Without the series poly the bank's lead spans 0.9 to 2.9 mrad an
-       integrator over the corners, against 5.4 to 13.2 mrad, and 1/Q
+     - Without the series poly the bank's phase advance spans 0.9 to
+       2.9 mrad an integrator over the corners, against 5.4 to 13.2 mrad, and 1/Q
        spreads over 0.049 instead of 0.058 across tt, ss_cold, ff_hot and
        the three slow and fast crossings (whole-filter AC, schematic). The
        window of the bandwidth row is 0.043, so the fast, cold crossing
@@ -422,17 +422,18 @@ the plan and the proposed netlist, and worked its cases on decks of its own.
      - signoff/integrator.toml (LVS); bank_bits_swapped fault.
    * - Q-3
      - low
-     - The plan's Q budget and the model take the lead as the poly's R
+     - The plan's Q budget takes the bank's phase advance as the poly's R
        times C, and the bank comment gives tau_z as 0.14 ns.
-     - The model takes the lead from the bank's AC result at each corner,
-       so it follows any bank.
+     - None in the model, which already reads each node's complex
+       admittance and bit steps from AC runs at each corner, so it follows
+       any bank. The comment changes with the bank.
      - model_agreement and trim_yield rows.
    * - Q-4
      - low
      - No fault found in the switch-only bank. The switch carries 0.08 mV
        at 10.7 MHz (0.33 mV with the poly), IM3 from the bank is near
        -57 dBc with four nodes adding, the trim range and step move by
-       under 0.5%, the lead stays flat with code to 0.04 mrad, and the
+       under 0.5%, the phase advance stays flat with code to 0.04 mrad, and the
        bank's noise power changes by about 2%.
      - None.
      - range, trim and noise benches.

@@ -605,7 +605,7 @@ units' lag. The four extreme corners read 1.170 MHz (ss_cold), 0.869 MHz
 (ss, 1.71 V, 85 C, res and cap low). The extracted integrator spreads
 further than the schematic.
 
-The bank's phase lead was the third attempt on the spread. About 80% of
+The bank's phase advance was the third attempt on the spread. About 80% of
 each branch's zero time constant is its series poly (at tt, branch 0 has
 2.12 kohm of poly and 0.56 kohm of switch), and the product of poly and MIM
 follows the res and cap corners, which ss_cold carries high and ff_hot low.
