@@ -4,9 +4,9 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from begif import measure, model
-from begif.loop import BIQUAD, _read, names, read_subckt
+from begif.loop import BIQUAD, FILTER, _read, find_instance, logical_lines, names, read_subckt
 from begif.ngspice import read_wrdata, run, vector
-from begif.trim import NOMINAL_CODE, TransistorBench, grid
+from begif.trim import FIXTURE, NOMINAL_CODE, TransistorBench, grid
 
 # ac grid of the node runs; the model interpolates between its points
 SWEEP_START = 3e6
@@ -78,12 +78,14 @@ BIAS = (
 )
 
 # node a also drives the next biquad's input unit, over the wiring between the biquads
-NEXT_STAGE = (
+NEXT_UNIT = (
     "* next biquad's input unit, its outputs held with their own cmfb",
     "enextp next_p 0 vcm 0 1",
     "enextn next_n 0 vcm 0 1",
     "xnextcm next_p next_n vcm next_cmfb vbn vdd 0 cmfb",
     "xnext outp outn next_p next_n next_cmfb vbn vbnc vbpc vdd 0 ota",
+)
+NEXT_STAGE = NEXT_UNIT + (
     "cwmp outp 0 40f",
     "cwmn outn 0 40f",
 )
@@ -182,6 +184,172 @@ def noise_deck(setup, deck, code=NOMINAL_CODE):
         "",
     ]
     return "\n".join(node_netlist(setup, deck, code) + control)
+
+
+# elements of the sixth-order mode
+
+class SixthOrderBench(TransistorBench):
+    order6 = 1
+
+
+# sixth-order levels of the mode lines
+MODE_LINES = ("von on 0 {vdd}", "voff off 0 0")
+
+# each network is driven alone by a differential voltage about vcm, and the
+# current into it is read at its drive; every instance comes from the filter
+# cell with its nets renamed
+LOAD_PAIRS = {
+    "damping": ("dp", "dn"),
+    "resistor": ("rp", "rn"),
+    "unit_input": ("uip", "uin"),
+    "unit_in": ("gip", "gin"),
+    "unit_out": ("gop", "gon"),
+    "switch": ("kp", "kn"),
+    "mux": ("xp", "xn"),
+}
+
+# (output file, pair driven, pair whose current is read)
+MODE_RUNS = (
+    ("damping.txt", "damping", "damping"),
+    ("resistor.txt", "resistor", "resistor"),
+    ("unit_input.txt", "unit_input", "unit_input"),
+    ("unit_output.txt", "unit_out", "unit_out"),
+    ("unit_gain.txt", "unit_in", "unit_out"),
+    ("switch_off.txt", "switch", "switch"),
+    ("multiplexer.txt", "mux", "mux"),
+)
+MULTIPLEXER_OUTPUT = ("outp", "outn")
+RATED_LOAD_MARK = "* next stage"
+
+
+def renamed(line, nets, suffix):
+    """An element line with its nets renamed and its name given a suffix."""
+    tokens = line.split()
+    return " ".join([tokens[0] + suffix, *(nets.get(token.lower(), token) for token in tokens[1:])])
+
+
+def rated_load(fixture):
+    """The fixture's next stage on the output pins, every line after its comment."""
+    text = fixture.splitlines()
+    marks = [index for index, line in enumerate(text)
+             if line.strip().lower().startswith(RATED_LOAD_MARK)]
+    if len(marks) != 1:
+        raise ValueError(f"{FIXTURE} has {len(marks)} '{RATED_LOAD_MARK}' comments, expected one")
+    lines = logical_lines("\n".join(text[marks[0] + 1:]))
+    nets = {token.lower() for line in lines for token in line.split()[1:]}
+    if not set(MULTIPLEXER_OUTPUT) <= nets:
+        raise ValueError(f"the next stage of {FIXTURE} is not on {' and '.join(MULTIPLEXER_OUTPUT)}")
+    return lines
+
+
+def mode_networks(cell, load):
+    """Element lines of every network, from the filter cell and the fixture's next stage."""
+
+    def element(name, nets, suffix=""):
+        return renamed(find_instance(cell, name).line(), {**nets, "vss": "0"}, suffix)
+
+    # the far side of a gate, the parking level or biquad 2's node, is held at vcm
+    def gate(name, node):
+        near, far = find_instance(cell, name).nodes[:2]
+        return element(name, {near: node, far: "held"})
+
+    unit_input = {"outp": "uip", "outn": "uin", "next_p": "ui_next_p", "next_n": "ui_next_n",
+                  "next_cmfb": "ui_next_cmfb"}
+    return [
+        "* damping cell, switch on",
+        element("xd1", {"mp": "dp", "mn": "dn"}),
+        "",
+        "* fixed resistor of biquad 3",
+        element("xrd3", {"m3p": "rp", "m3n": "rn"}),
+        "",
+        "* input unit as node a of the biquad runs sees it",
+        *(renamed(line, unit_input, "_ui") for line in NEXT_UNIT if not line.startswith("*")),
+        "",
+        "* second input unit of biquad 3. Its correction gates take a cmfb of their",
+        "* own, which senses held nets, because in the filter the cmfb of node a",
+        "* already loads the node and its sense capacitors would count twice",
+        element("xgin3", {"m2p": "gip", "m2n": "gin", "m3p": "gop", "m3n": "gon",
+                          "vcmfa3": "g_cmfb", "vbn3": "vbn"}),
+        "xgcm held held vcm g_cmfb vbn vdd 0 cmfb",
+        "",
+        "eheld held 0 vcm 0 1",
+        "",
+        "* open parking gates of biquad 3",
+        gate("xk1", "kp"),
+        gate("xk2", "kn"),
+        "",
+        "* output multiplexer into the rated load, biquad 2's gates open",
+        element("xo3p", {"m3p": "xp"}),
+        element("xo3n", {"m3n": "xn"}),
+        element("xo2p", {"m2p": "held"}),
+        element("xo2n", {"m2n": "held"}),
+        *(renamed(line, {}, "_load") for line in load),
+    ]
+
+
+def _drive(label):
+    return f"drive_{label}"
+
+
+def mode_netlist(setup):
+    cell = read_subckt(_read(setup.root / FILTER), "begif_filter", FILTER)
+    load = rated_load(_read(setup.root / FIXTURE))
+    holds = [line for label, pair in LOAD_PAIRS.items() for line in _hold(pair, label, _drive(label))]
+    return [
+        "begif model, elements of the sixth-order mode, each network driven alone",
+        f'.include "{setup.header}"',
+        f'.include "{setup.netlist}"',
+        "",
+        f".param {' '.join(f'{_drive(label)}=0' for label in LOAD_PAIRS)}",
+        "",
+        *BIAS,
+        *MODE_LINES,
+        "",
+        *mode_networks(cell, load),
+        "",
+        *holds,
+        "",
+    ]
+
+
+def mode_deck(setup):
+    sweep = f"ac lin {SWEEP_POINTS} {SWEEP_START / 1e6:g}meg {SWEEP_STOP / 1e6:g}meg"
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for output, driven, sensed in MODE_RUNS:
+        control += [f"alterparam {_drive(label)}={int(label == driven)}" for label in LOAD_PAIRS]
+        control += ["reset", sweep,
+                    f"let current = (i(e{sensed}n) - i(e{sensed}p)) / 2"]
+        vectors = "current"
+        if driven == "mux":
+            positive, negative = MULTIPLEXER_OUTPUT
+            control += [f"let output = v({positive}) - v({negative})"]
+            vectors += " output"
+        control += [f"wrdata {output} {vectors}"]
+    control += [".endc", ".end", ""]
+    return "\n".join(mode_netlist(setup) + control)
+
+
+def mode_vector(path, name, expected):
+    table = read_wrdata(path)
+    grid(str(path), vector(table, "frequency", path), expected)
+    values = vector(table, name, path)
+    if not np.iscomplexobj(values) or not np.all(np.abs(values) > 0):
+        raise ValueError(f"{path}: {name} is not a nonzero complex vector")
+    return values
+
+
+def read_mode(folder):
+    """Admittances of the mode's elements per volt of differential drive. The
+    second unit delivers into its held outputs the current that the holding
+    sources take from them, so its gain is the negative of the current read."""
+    frequency = sweep_frequencies()
+    current = {output: mode_vector(folder / output, "current", frequency)
+               for output, _, _ in MODE_RUNS}
+    gain = mode_vector(folder / "multiplexer.txt", "output", frequency)
+    return model.ModeLoads(frequency, current["damping.txt"], current["resistor.txt"],
+                           current["unit_input.txt"], current["unit_output.txt"],
+                           -current["unit_gain.txt"], current["switch_off.txt"],
+                           current["multiplexer.txt"], gain)
 
 
 # gm curve of one unit
@@ -299,6 +467,14 @@ def _run(setup, name, deck, outputs):
     return setup.folder / name
 
 
+def _biquad(a, b):
+    # node b carries the same bank as node a, whose steps are measured
+    frequency = sweep_frequencies()
+    return model.Biquad(model.Node(frequency, a.admittance, a.steps),
+                        model.Node(frequency, b.admittance, a.steps),
+                        a.from_input, a.from_other, b.from_other)
+
+
 def simulate(setup, code=NOMINAL_CODE):
     """Block runs of one corner, two ngspice processes at a time, and the
     whole filter on transistors at the same code for comparison."""
@@ -319,14 +495,7 @@ def simulate(setup, code=NOMINAL_CODE):
         folders = {name: job.result() for name, job in jobs.items()}
         transistors = whole.result()
 
-    a = read_node(folders["node_a"], NODE_A)
-    b = read_node(folders["node_b"], NODE_B)
-    frequency = sweep_frequencies()
-
-    # node b carries the same bank as node a, whose steps are measured
-    biquad = model.Biquad(model.Node(frequency, a.admittance, a.steps),
-                          model.Node(frequency, b.admittance, a.steps),
-                          a.from_input, a.from_other, b.from_other)
+    biquad = _biquad(read_node(folders["node_a"], NODE_A), read_node(folders["node_b"], NODE_B))
 
     # noise current of each node, from its noise voltage and its admittance at that code
     noise = noise_frequencies()
@@ -335,3 +504,31 @@ def simulate(setup, code=NOMINAL_CODE):
                 for name, node in (("noise_a", on_noise.node_a), ("noise_b", on_noise.node_b))]
     return Blocks(biquad, noise, *currents, read_curve(folders["curve"] / "curve.txt"),
                   transistors)
+
+
+@dataclass(frozen=True)
+class SixthOrderBlocks:
+    biquad: model.Biquad
+    loads: model.ModeLoads
+    transistors: measure.Passband
+
+
+def simulate_sixth(setup, code=NOMINAL_CODE):
+    """The node runs of the fourth-order model, the runs of the mode's
+    elements, and the whole filter in sixth order on transistors."""
+    bench = SixthOrderBench(setup)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        whole = pool.submit(bench.passband, code, f"sixth_code{code}")
+        jobs = {
+            "node_a": pool.submit(_run, setup, "node_a", node_deck(setup, NODE_A),
+                                  [output for output, _, _ in node_runs(NODE_A)]),
+            "node_b": pool.submit(_run, setup, "node_b", node_deck(setup, NODE_B),
+                                  [output for output, _, _ in node_runs(NODE_B)]),
+            "mode": pool.submit(_run, setup, "mode", mode_deck(setup),
+                                [output for output, _, _ in MODE_RUNS]),
+        }
+        folders = {name: job.result() for name, job in jobs.items()}
+        transistors = whole.result()
+
+    biquad = _biquad(read_node(folders["node_a"], NODE_A), read_node(folders["node_b"], NODE_B))
+    return SixthOrderBlocks(biquad, read_mode(folders["mode"]), transistors)

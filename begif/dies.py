@@ -15,7 +15,8 @@ SEED = 1070
 # spread of the whole-filter centre at code 23 over the 20 mismatch samples of
 # the psrr bench at tt, extracted integrator (one standard deviation). The
 # centre follows the mean gm of the four integrators, so each integrator
-# spreads by twice that.
+# spreads by twice that. A sixth-order die draws the same spread for each of
+# its six integrators.
 SAMPLE_CENTRE_SPREAD = 0.0191
 INTEGRATOR_SPREAD = 2 * SAMPLE_CENTRE_SPREAD
 
@@ -33,12 +34,14 @@ def hit(centre):
     return abs(centre / CENTRE_HZ - 1) <= CENTRE_TOLERANCE
 
 
-def mismatch_dies(count=DIES, seed=SEED, spread=INTEGRATOR_SPREAD):
+def mismatch_dies(count=DIES, seed=SEED, spread=INTEGRATOR_SPREAD, integrators=4):
     """Dies about a corner's model, each integrator's gm drawn from a normal spread."""
     if isinstance(count, bool) or not isinstance(count, int) or count < 1 or not spread >= 0:
         raise ValueError(f"need a positive die count and spread, got {count} and {spread}")
+    if isinstance(integrators, bool) or integrators not in (4, 6):
+        raise ValueError(f"a die has 4 or 6 integrators, got {integrators}")
     rng = np.random.default_rng(seed)
-    gm = 1 + spread * rng.standard_normal((count, 4))
+    gm = 1 + spread * rng.standard_normal((count, integrators))
     if np.any(gm <= 0):
         raise ValueError(f"a spread of {spread} draws a gm at or below zero")
     return [Die(tuple(row)) for row in gm]

@@ -22,12 +22,21 @@ CURRENT_PROBE = "iprobe"
 PROBE_LEVELS = ("probe_v", "probe_i")
 BROKEN_BIQUAD = "biquad_break"
 
+# correction nets that the biquad brings out for the gates of the top level
+# (second input unit and pull-ups of biquad 3); the probe still sits between
+# the cmfb output and every gate on the net
+CORRECTION_PORTS = ("vcmfa", "vcmfb")
+
 # bq1 and bq2 of the filter, node a (xia) and node b (xib) of each
 LOOPS = (
     ("bq1 node A", "xbq1", "xia"),
     ("bq1 node B", "xbq1", "xib"),
     ("bq2 node A", "xbq2", "xia"),
     ("bq2 node B", "xbq2", "xib"),
+)
+LOOPS6 = LOOPS + (
+    ("bq3 node A", "xbq3", "xia"),
+    ("bq3 node B", "xbq3", "xib"),
 )
 CODES = (0, 63)
 SWEEP = "ac dec 40 1k 1g"
@@ -163,7 +172,7 @@ def break_biquad(biquad, instance_name, integrator):
     if output != gates:
         raise ValueError(f"instance {instance_name} has its cmfb output on {output} and its "
                          f"correction gates on {gates}, expected one net")
-    if gates in biquad.ports:
+    if gates in biquad.ports and gates not in CORRECTION_PORTS:
         raise ValueError(f"net {gates} of {instance_name} is a port of {biquad.name}")
     taken = {DRIVE, VOLTAGE_PROBE, CURRENT_PROBE} & names(biquad)
     if taken:
@@ -234,11 +243,16 @@ class LoopBench(TransistorBench):
     parents = (BIQUAD,)
 
 
-def deck(setup, loop, code):
+class SixthOrderLoopBench(LoopBench):
+    name = "begif sixth order cmfb loop"
+    order6 = 1
+
+
+def deck(setup, loop, code, bench_class=LoopBench):
     voltage, current = PROBE_LEVELS
     vectors = f"v({loop.node}) i({loop.probe})"
     return "\n".join([
-        *LoopBench(setup).netlist(loop.label, code, "vsp sp vcm dc 0\nvsn sn vcm dc 0"),
+        *bench_class(setup).netlist(loop.label, code, "vsp sp vcm dc 0\nvsn sn vcm dc 0"),
         f"* copies with the loop of {loop.label} broken",
         f".param {voltage}=1 {current}=0",
         loop.subckts,
@@ -282,9 +296,9 @@ def unity_frequency(frequency, loop_gain):
     return frequency[i] * (frequency[i + 1] / frequency[i]) ** fraction
 
 
-def measure_loop(setup, loop, code):
+def measure_loop(setup, loop, code, bench_class=LoopBench):
     name = f"{loop.label.replace(' ', '_').lower()}_code{code}"
-    tables = run(deck(setup, loop, code), setup.folder / name, OUTPUTS)
+    tables = run(deck(setup, loop, code, bench_class), setup.folder / name, OUTPUTS)
     runs = []
     for output in OUTPUTS:
         path = setup.folder / name / output
@@ -303,16 +317,23 @@ def measure_loop(setup, loop, code):
                   unity)
 
 
-def margins(setup):
-    loops = [broken_loop(setup.root, setup.netlist, *entry) for entry in LOOPS]
+def margins(setup, loops=LOOPS, bench_class=LoopBench):
+    broken = [broken_loop(setup.root, setup.netlist, *entry) for entry in loops]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(measure_loop, setup, loop, code) for loop in loops for code in CODES]
+        jobs = [pool.submit(measure_loop, setup, loop, code, bench_class)
+                for loop in broken for code in CODES]
         return [job.result() for job in jobs]
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["6"]):
+        print("usage: python3 -m begif.loop [6]", file=sys.stderr)
+        return 2
+    sixth = bool(argv)
     try:
-        results = margins(Setup.from_environment())
+        results = margins(Setup.from_environment(), LOOPS6 if sixth else LOOPS,
+                          SixthOrderLoopBench if sixth else LoopBench)
     except (ValueError, OSError, SimulationError) as error:
         print(f"begif.loop: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -31,6 +31,10 @@ class Node:
 
     def conductance(self, code):
         return np.real(self.at(code))
+
+    def loaded(self, admittance):
+        """The node with a further admittance in parallel, the same at every code."""
+        return replace(self, admittance=self.admittance + admittance)
 
 
 @dataclass(frozen=True)
@@ -95,50 +99,142 @@ class Interpolated:
 
 @dataclass(frozen=True)
 class Die:
-    """Relative gm of the four integrators (bq1 a, bq1 b, bq2 a, bq2 b), and
-    the frequency scale g/c of a die whose every gm moves by g and every
-    capacitance by c, so that its response is the typical one at f c/g."""
+    """Relative gm of the integrators, node a then node b of each biquad in
+    cascade order (bq1 a, bq1 b, bq2 a, bq2 b, ...), and the frequency scale
+    g/c of a die whose every gm moves by g and every capacitance by c, so that
+    its response is the typical one at f c/g."""
     gm: tuple = (1.0, 1.0, 1.0, 1.0)
     scale: float = 1.0
 
 
 TYPICAL = Die()
 PASSBAND_POINTS = 5401
+PARTS = ("a", "a_steps", "b", "b_steps", "k_in", "k_ab", "k_ba")
 
 
-class Filter:
-    """Two biquads in cascade, the second driven by node a of the first."""
+def _splines(biquad):
+    values = (biquad.node_a.admittance, biquad.node_a.steps, biquad.node_b.admittance,
+              biquad.node_b.steps, biquad.k_in, biquad.k_ab, biquad.k_ba)
+    return {name: Interpolated(biquad.frequency, part) for name, part in zip(PARTS, values)}
 
-    def __init__(self, biquad):
-        self.biquad = biquad
-        self.frequency = biquad.frequency
-        parts = {
-            "a": biquad.node_a.admittance, "a_steps": biquad.node_a.steps,
-            "b": biquad.node_b.admittance, "b_steps": biquad.node_b.steps,
-            "k_in": biquad.k_in, "k_ab": biquad.k_ab, "k_ba": biquad.k_ba,
-        }
-        self.parts = {name: Interpolated(self.frequency, values) for name, values in parts.items()}
 
-    def at(self, frequency, scale=1.0):
-        """The biquad's equations at the given frequencies of a die of this scale."""
+class Cascade:
+    """Biquads in cascade, each driven by node a of the one before, and an
+    optional transfer from node a of the last biquad to the output pins."""
+
+    def __init__(self, stages, output=None):
+        self.stages = tuple(stages)
+        if not self.stages:
+            raise ValueError("a cascade needs at least one biquad")
+        self.frequency = self.stages[0].frequency
+        for stage in self.stages:
+            if not np.array_equal(stage.frequency, self.frequency):
+                raise ValueError("the biquads of a cascade lie on different frequency grids")
+
+        # a biquad that appears more than once is interpolated once
+        shared = {}
+        for stage in self.stages:
+            shared.setdefault(id(stage), _splines(stage))
+        self.parts = [shared[id(stage)] for stage in self.stages]
+        self.output = None if output is None else Interpolated(self.frequency, output)
+        self.typical = Die((1.0,) * (2 * len(self.stages)))
+
+    def stage(self, index, frequency, scale=1.0):
+        """Equations of one biquad at the given frequencies of a die of this scale."""
         f = np.asarray(frequency, dtype=float) / scale
-        part = {name: spline(f) for name, spline in self.parts.items()}
+        part = {name: spline(f) for name, spline in self.parts[index].items()}
         return Biquad(Node(f, part["a"], part["a_steps"]), Node(f, part["b"], part["b_steps"]),
                       part["k_in"], part["k_ab"], part["k_ba"])
 
-    def grid(self, die=TYPICAL, points=PASSBAND_POINTS):
-        return die.scale * np.linspace(self.frequency[0], self.frequency[-1], points)
+    def _gm(self, die):
+        die = self.typical if die is None else die
+        if len(die.gm) != 2 * len(self.stages):
+            raise ValueError(f"die has {len(die.gm)} integrator gm values, the cascade "
+                             f"has {2 * len(self.stages)} integrators")
+        return die
 
-    def response(self, code, frequency, die=TYPICAL):
-        b = self.at(frequency, die.scale)
-        return b.gain(code, die.gm[0], die.gm[1]) * b.gain(code, die.gm[2], die.gm[3])
+    def grid(self, die=None, points=PASSBAND_POINTS):
+        return self._gm(die).scale * np.linspace(self.frequency[0], self.frequency[-1], points)
 
-    def passband(self, code, die=TYPICAL):
+    def response(self, code, frequency, die=None):
+        die = self._gm(die)
+        at = {}
+        gains = []
+        for index, parts in enumerate(self.parts):
+            if id(parts) not in at:
+                at[id(parts)] = self.stage(index, frequency, die.scale)
+            gains.append(at[id(parts)].gain(code, die.gm[2 * index], die.gm[2 * index + 1]))
+        response = gains[0]
+        for gain in gains[1:]:
+            response = response * gain
+        if self.output is not None:
+            response = response * self.output(np.asarray(frequency, dtype=float) / die.scale)
+        return response
+
+    def passband(self, code, die=None):
         frequency = self.grid(die)
         return measure.edges(frequency, np.abs(self.response(code, frequency, die)))
 
-    def amplitudes(self, code, tones, die=TYPICAL):
+    def amplitudes(self, code, tones, die=None):
         return np.abs(self.response(code, tones, die))
+
+
+class Filter(Cascade):
+    """Two identical biquads in cascade, the second driven by node a of the first."""
+
+    def __init__(self, biquad):
+        self.biquad = biquad
+        super().__init__((biquad, biquad))
+
+    def at(self, frequency, scale=1.0):
+        """The biquad's equations at the given frequencies of a die of this scale."""
+        return self.stage(0, frequency, scale)
+
+
+@dataclass(frozen=True)
+class ModeLoads:
+    """Differential admittances of the elements that the sixth-order mode adds
+    around the biquads, on the grid of the biquad runs.
+
+    unit_input is an input unit seen from the node that drives it,
+    unit_output the second input unit of biquad 3 seen from its outputs and
+    unit_gain its transconductance. multiplexer is the output gate into the
+    rated load seen from node a of biquad 3, multiplexer_gain the voltage at
+    the output pins per volt on that node. switch_off is a pair of open
+    gates from a node to a held net."""
+    frequency: np.ndarray
+    damping: np.ndarray
+    resistor: np.ndarray
+    unit_input: np.ndarray
+    unit_output: np.ndarray
+    unit_gain: np.ndarray
+    switch_off: np.ndarray
+    multiplexer: np.ndarray
+    multiplexer_gain: np.ndarray
+
+
+def sixth_order(biquad, loads):
+    """Three biquads in cascade with the elements of the sixth-order mode.
+
+    Node a of biquads 1 and 2 takes the damping cell. Node a of biquad 2
+    also drives the second input unit of biquad 3 and holds the open output
+    gates of biquad 2. The measured node a carries a next biquad's input
+    unit, which biquad 3 drives through the multiplexer in its place, with
+    the fixed resistor, the second unit's output and the parking gates on
+    its nodes. Biquad 3 takes its input through both units."""
+    if not np.array_equal(loads.frequency, biquad.frequency):
+        raise ValueError("the mode loads and the biquad lie on different frequency grids")
+    a, b = biquad.node_a, biquad.node_b
+    first = replace(biquad, node_a=a.loaded(loads.damping))
+    second = replace(biquad, node_a=a.loaded(loads.damping + loads.unit_input
+                                             + loads.switch_off))
+    third = replace(
+        biquad,
+        node_a=a.loaded(loads.resistor + loads.unit_output + loads.multiplexer
+                        + loads.switch_off - loads.unit_input),
+        node_b=b.loaded(loads.switch_off),
+        k_in=biquad.k_in + loads.unit_gain)
+    return Cascade((first, second, third), loads.multiplexer_gain)
 
 
 # distortion

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from begif import dies, model
-from begif.blocks import simulate
+from begif.blocks import simulate, simulate_sixth
 from begif.ngspice import SimulationError
 from begif.search import HIGH_TONE_HZ, LOW_TONE_HZ, search
 from begif.trim import IM3_HIGH_HZ, IM3_LOW_HZ, IM3_PEAK, NOMINAL_CODE, Setup
@@ -47,7 +47,9 @@ def write_codes(filt, path):
 
 
 def write_dies(trimmed, path):
-    rows = ["die gm_a1 gm_b1 gm_a2 gm_b2 scale code before_mhz after_mhz"]
+    stages = len(trimmed[0].die.gm) // 2 if trimmed else 2
+    gm = [f"gm_{node}{stage}" for stage in range(1, stages + 1) for node in "ab"]
+    rows = [" ".join(["die", *gm, "scale code before_mhz after_mhz"])]
     for t in trimmed:
         rows.append(" ".join([str(t.index), *(f"{g:.6f}" for g in t.die.gm),
                               f"{t.die.scale:.6f}", str(t.code),
@@ -124,13 +126,95 @@ def bench(setup, corner):
     return log, figures
 
 
-def main():
+# sixth-order mode
+
+LOADS = (
+    ("damping cell, switch on", "damping"),
+    ("fixed resistor of biquad 3", "resistor"),
+    ("input unit, as a load", "unit_input"),
+    ("second input unit, output", "unit_output"),
+    ("open gate pair", "switch_off"),
+    ("multiplexer into the rated load", "multiplexer"),
+)
+
+
+def sixth_parameters(filt, loads, code):
+    """Stage and element values at 10.7 MHz, for the log."""
+    w = 2 * math.pi * PARAMETERS_HZ
+    lines = []
+    for index in range(len(filt.stages)):
+        b = filt.stage(index, [PARAMETERS_HZ])
+        for label, node in (("a", b.node_a), ("b", b.node_b)):
+            lines.append(f"biquad {index + 1} node {label} at code {code}: "
+                         f"C {1e12 * node.capacitance(code)[0]:.4f} pF, "
+                         f"G {1e6 * node.conductance(code)[0]:.4f} uS (differential)")
+        lines.append(f"biquad {index + 1} input: gm {1e6 * abs(b.k_in[0]):.3f} uS, "
+                     f"lag {-1e3 * np.angle(b.k_in[0]):.2f} mrad")
+    for label, name in LOADS:
+        y = model.Interpolated(loads.frequency, getattr(loads, name))([PARAMETERS_HZ])[0]
+        lines.append(f"{label}: C {1e15 * y.imag / w:.3f} fF, G {1e9 * y.real:.3f} nS")
+    gain = filt.output([PARAMETERS_HZ])[0]
+    unit = model.Interpolated(loads.frequency, loads.unit_gain)([PARAMETERS_HZ])[0]
+    lines.append(f"second input unit: gm {1e6 * abs(unit):.3f} uS, "
+                 f"lag {-1e3 * np.angle(unit):.2f} mrad")
+    lines.append(f"multiplexer: gain {20 * math.log10(abs(gain)):.4f} dB, "
+                 f"lag {-1e3 * np.angle(gain):.2f} mrad")
+    return lines
+
+
+def bench_sixth(setup, corner):
+    blocks = simulate_sixth(setup)
+    filt = model.sixth_order(blocks.biquad, blocks.loads)
+    log = sixth_parameters(filt, blocks.loads, NOMINAL_CODE)
+
+    nominal = filt.passband(NOMINAL_CODE)
+    transistors = blocks.transistors
+    log.append(f"code {NOMINAL_CODE}: model {nominal.centre / 1e6:.4f} MHz, "
+               f"transistors {transistors.centre / 1e6:.4f} MHz")
+
+    code = corner_search(filt)
+    band = filt.passband(code)
+    centre, rejected = filt.amplitudes(code, [band.centre, ATTENUATION_HZ])
+    write_codes(filt, setup.folder / "model_codes.txt")
+
+    trimmed = dies.trim_all(filt, dies.mismatch_dies(integrators=2 * len(filt.stages)))
+    local = dies.summary(trimmed)
+    write_dies(trimmed, setup.folder / "model_dies.txt")
+    report("mismatch dies", local, log)
+    figures = [
+        ("f0_model_mhz", nominal.centre / 1e6),
+        ("f0_transistors_mhz", transistors.centre / 1e6),
+        ("f0_error_pct", 100 * abs(nominal.centre / transistors.centre - 1)),
+        ("code", code),
+        ("f0_trimmed_mhz", band.centre / 1e6),
+        ("bw_trimmed_mhz", band.bandwidth / 1e6),
+        ("gain_trimmed_db", 20 * math.log10(band.peak_gain)),
+        ("attenuation_db", 20 * math.log10(centre / rejected)),
+        ("hit_pct", local.hit_pct),
+        ("dies", len(trimmed)),
+        ("error_before_worst_pct", local.before_worst_pct),
+        ("error_before_sd_pct", local.before_spread_pct),
+        ("error_after_worst_pct", local.after_worst_pct),
+        ("error_after_sd_pct", local.after_spread_pct),
+    ]
+    return log, figures
+
+
+BENCHES = {(): bench, ("6",): bench_sixth}
+
+
+def main(arguments=None):
+    arguments = tuple(sys.argv[1:] if arguments is None else arguments)
+    if arguments not in BENCHES:
+        print(f"begif.modelbench: expected no argument or 6, got {' '.join(arguments)}",
+              file=sys.stderr)
+        return 2
     try:
         setup = Setup.from_environment()
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         print(f"corner {corner}, vdd {os.environ.get('SIGNOFF_VDD', '?')} V, "
               f"temp {os.environ.get('SIGNOFF_TEMP', '?')} C", flush=True)
-        log, figures = bench(setup, corner)
+        log, figures = BENCHES[arguments](setup, corner)
     except (ValueError, OSError, SimulationError) as error:
         print(f"begif.modelbench: {error}", file=sys.stderr)
         return 1

@@ -87,8 +87,17 @@ def noise(bench):
     ]
 
 
-def main():
-    return command("begif.noise", NoiseBench, noise)
+class SixthOrderNoiseBench(NoiseBench):
+    name = "begif sixth order noise"
+    order6 = 1
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["6"]):
+        print("usage: python3 -m begif.noise [6]", file=sys.stderr)
+        return 2
+    return command("begif.noise", SixthOrderNoiseBench if argv else NoiseBench, noise)
 
 
 if __name__ == "__main__":

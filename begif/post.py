@@ -150,7 +150,35 @@ def ac(folder):
             ("gain_db", 20 * np.log10(band.peak_gain))]
 
 
-KINDS = {"tone": tone, "range": range_, "codes": codes, "psrr": psrr, "ac": ac}
+def modes(folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    lines = []
+    for order, colour in ((4, "tab:blue"), (6, "tab:red")):
+        frequency, gain = response(folder / f"ac{order}.txt")
+        band = measure.edges(frequency, gain)
+        axes.plot(frequency / 1e6, 20 * np.log10(gain), color=colour, label=f"order {order}")
+        suffix = "" if order == 6 else "_order4"
+        lines += [(f"f0{suffix}_mhz", band.centre / 1e6), (f"bw{suffix}_mhz", band.bandwidth / 1e6),
+                  (f"gain{suffix}_db", 20 * np.log10(band.peak_gain))]
+
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_ylim(-60, 6)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(f"whole filter in both modes at code 23, corner "
+                   f"{os.environ.get('SIGNOFF_CORNER', '')}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(folder / "modes_response.png")
+    plt.close(figure)
+    return lines
+
+
+KINDS = {"tone": tone, "range": range_, "codes": codes, "psrr": psrr, "ac": ac, "modes": modes}
 
 
 def main(argv=None):

@@ -17,6 +17,8 @@ FIXTURE = "benches/fixture.sp"
 NOMINAL_CODE = 23
 DEFAULT_CODE = re.compile(r"^[ \t]*\.param[ \t]+code[ \t]*=[ \t]*23[ \t]*$",
                           re.IGNORECASE | re.MULTILINE)
+DEFAULT_ORDER6 = re.compile(r"^[ \t]*\.param[ \t]+order6[ \t]*=[ \t]*0[ \t]*$",
+                            re.IGNORECASE | re.MULTILINE)
 OUTPUT = "out.txt"
 
 SEARCH_PEAK = 5e-3
@@ -75,6 +77,7 @@ AC_INPUT = "vsp sp vcm dc 0 ac 0.5\nvsn sn vcm dc 0 ac 0.5 180"
 class TransistorBench:
     name = "begif trim"
     parents = CELLS
+    order6 = 0
 
     def __init__(self, setup, max_step="2n"):
         self.setup = setup
@@ -90,17 +93,22 @@ class TransistorBench:
         found = len(DEFAULT_CODE.findall(self.fixture))
         if found != 1:
             raise ValueError(f"{FIXTURE} has {found} '.param code=23' lines, expected one")
+        found = len(DEFAULT_ORDER6.findall(self.fixture))
+        if found != 1:
+            raise ValueError(f"{FIXTURE} has {found} '.param order6=0' lines, expected one")
 
     def netlist(self, title, code, sources):
         if not (isinstance(code, int) and 0 <= code < 64):
             raise ValueError(f"code {code!r} is not a 6-bit integer")
         fixture = DEFAULT_CODE.sub(f".param code={code}", self.fixture)
+        fixture = DEFAULT_ORDER6.sub(f".param order6={self.order6}", fixture)
         includes = [self.setup.header, self.setup.netlist] + self.cells
         return [
-            f"{self.name}, {title} at code {code}",
+            f"{self.name}, {title} at code {code}"
+            + (", sixth order" if self.order6 else ""),
             *(f'.include "{path}"' for path in includes),
             "",
-            f"* {FIXTURE} at code {code}",
+            f"* {FIXTURE} at code {code}, order6 {self.order6}",
             fixture.rstrip(),
             "",
             "vbb bb 0 {vdd}",
@@ -143,11 +151,14 @@ class TransistorBench:
                                             SEARCH_START, SEARCH_STOP)
         return low, high
 
-    def passband(self, code, label):
+    def response(self, code, label):
         analysis = f"ac dec {AC_PER_DECADE} {AC_START} {AC_STOP}"
         deck = self.deck(f"ac sweep, {label}", code, AC_INPUT, analysis)
         frequency, output = self._differential(f"ac_{label}", deck, "frequency")
-        return measure.edges(frequency, np.abs(output))
+        return frequency, np.abs(output)
+
+    def passband(self, code, label):
+        return measure.edges(*self.response(code, label))
 
     def intermod(self, code, label):
         sources = two_tones(IM3_LOW_HZ, IM3_HIGH_HZ, IM3_PEAK)

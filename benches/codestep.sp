@@ -9,7 +9,7 @@ vbb bb 0 pwl(0 0 1u {vdd})
 vsp sp vcm dc 0
 vsn sn vcm dc 0
 
-.save v(vcm) v(xdut.mp) v(xdut.mn) v(xdut.xbq1.bp) v(xdut.xbq1.bn) v(outp) v(outn) v(xdut.xbq2.bp) v(xdut.xbq2.bn)
+.save v(vcm) v(xdut.mp) v(xdut.mn) v(xdut.b1p) v(xdut.b1n) v(outp) v(outn) v(xdut.b2p) v(xdut.b2n)
 
 .control
 set num_threads=1
@@ -25,9 +25,9 @@ tran 1n $stop 0 2n
 * its static offset from vcm is the startup row's
 let before = (time ge $step - 1e-6) * (time lt $step)
 let cm1 = (v(xdut.mp) + v(xdut.mn))/2 - v(vcm)
-let cm2 = (v(xdut.xbq1.bp) + v(xdut.xbq1.bn))/2 - v(vcm)
+let cm2 = (v(xdut.b1p) + v(xdut.b1n))/2 - v(vcm)
 let cm3 = (v(outp) + v(outn))/2 - v(vcm)
-let cm4 = (v(xdut.xbq2.bp) + v(xdut.xbq2.bn))/2 - v(vcm)
+let cm4 = (v(xdut.b2p) + v(xdut.b2n))/2 - v(vcm)
 let d1 = abs(cm1 - mean(before*cm1)/mean(before))
 let d2 = abs(cm2 - mean(before*cm2)/mean(before))
 let d3 = abs(cm3 - mean(before*cm3)/mean(before))

@@ -21,6 +21,12 @@
 .param s1={floor(code2/2)-2*floor(code2/4)}
 .param s0={code2-2*floor(code2/2)}
 
+* order6 pin, from order6 to its other level at tmode and back at tmode2;
+* by default both edges lie beyond every run
+.param order6=0
+.param tmode=1
+.param tmode2=2
+
 * supply from the baseband through its wiring
 rbb bb bbl 1
 lbb bbl vdd 3n
@@ -42,11 +48,14 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+vmode o6 0 pwl(0 {vdd*order6} {tmode} {vdd*order6} {tmode+tedge} {vdd*(1-order6)} {tmode2} {vdd*(1-order6)} {tmode2+tedge} {vdd*order6})
+rmode o6 order6 1k
+
 * source impedance
 rsp sp inp 500
 rsn sn inn 500
 
-xdut vdd 0 inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 iref vcm begif_filter
+xdut vdd 0 inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 order6 iref vcm begif_filter
 
 * next stage: one unit transconductor input and 50 fF per side
 cop outp 0 50f

@@ -9,7 +9,7 @@ vbb bb 0 pwl(0 0 1u {vdd})
 vsp sp vcm dc 0 sin(0 25m 10.7meg)
 vsn sn vcm dc 0 sin(0 -25m 10.7meg)
 
-.save v(outp) v(outn) v(vcm) v(xdut.mp) v(xdut.mn) v(xdut.xbq1.bp) v(xdut.xbq1.bn) v(xdut.xbq2.bp) v(xdut.xbq2.bn) i(vbb)
+.save v(outp) v(outn) v(vcm) v(xdut.mp) v(xdut.mn) v(xdut.b1p) v(xdut.b1n) v(xdut.b2p) v(xdut.b2n) i(vbb)
 .tran 1n 16u 0 2n
 
 .control
@@ -17,9 +17,9 @@ run
 
 * common mode of every integrating node 10 us after the ramp
 let cm1 = abs(v(xdut.mp) + v(xdut.mn) - 2*v(vcm))/2
-let cm2 = abs(v(xdut.xbq1.bp) + v(xdut.xbq1.bn) - 2*v(vcm))/2
+let cm2 = abs(v(xdut.b1p) + v(xdut.b1n) - 2*v(vcm))/2
 let cm3 = abs(v(outp) + v(outn) - 2*v(vcm))/2
-let cm4 = abs(v(xdut.xbq2.bp) + v(xdut.xbq2.bn) - 2*v(vcm))/2
+let cm4 = abs(v(xdut.b2p) + v(xdut.b2n) - 2*v(vcm))/2
 meas tran cm1a find cm1 at=11u
 meas tran cm1b find cm2 at=11u
 meas tran cm2a find cm3 at=11u

@@ -1,8 +1,9 @@
 * bandpass biquad, q = 8 and 0 db at the centre
-.subckt biquad inp inn outp outn vcm trim5 trim4 trim3 trim2 trim1 trim0 vbn vbnc vbpc vdd vss
+.subckt biquad inp inn outp outn bp bn vcmfa vcmfb vcm trim5 trim4 trim3 trim2 trim1 trim0 vbn vbnc vbpc vdd vss
 
 * node a is the output, node b the second integrator; each cmfb output
-* is wired to the correction gates of its node here
+* is wired to the correction gates of its node here. Node b and both
+* correction nets are ports for the mode switches at the top level
 xia bn bp outp outn vcmfa vcmfa vcm trim5 trim4 trim3 trim2 trim1 trim0 vbn vbnc vbpc vdd vss integrator
 xib outp outn bp bn vcmfb vcmfb vcm trim5 trim4 trim3 trim2 trim1 trim0 vbn vbnc vbpc vdd vss integrator
 

@@ -7,7 +7,7 @@ import pytest
 
 from begif import trim
 
-FIXTURE = ".param code=23\n.param b0={code-2*floor(code/2)}\nxdut vdd 0 inp inn outp outn begif_filter\n"
+FIXTURE = ".param code=23\n.param order6=0\n.param b0={code-2*floor(code/2)}\nxdut vdd 0 inp inn outp outn begif_filter\n"
 
 
 @pytest.fixture

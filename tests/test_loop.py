@@ -140,7 +140,7 @@ def test_return_ratio_is_not_the_unloaded_gain():
 def setup(tmp_path):
     write_cells(tmp_path)
     (tmp_path / trim.FIXTURE).parent.mkdir(parents=True, exist_ok=True)
-    (tmp_path / trim.FIXTURE).write_text(".param code=23\nxdut vdd 0 inp inn outp outn begif_filter\n")
+    (tmp_path / trim.FIXTURE).write_text(".param code=23\n.param order6=0\nxdut vdd 0 inp inn outp outn begif_filter\n")
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     return trim.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
 
@@ -222,5 +222,22 @@ def test_bad_loop_raises(setup, monkeypatch, loop_gain, message):
 def test_main_fails_without_environment(monkeypatch, capsys):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(key, raising=False)
-    assert loop.main() == 1
+    assert loop.main([]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_sixth_order_loops_cover_biquad_three():
+    assert loop.LOOPS6[:len(loop.LOOPS)] == loop.LOOPS
+    assert {entry[1] for entry in loop.LOOPS6} == {"xbq1", "xbq2", "xbq3"}
+
+
+def test_main_refuses_unknown_mode():
+    assert loop.main(["8"]) == 2
+
+
+@pytest.mark.parametrize("label, biquad, integrator", loop.LOOPS6)
+def test_product_cells_break_in_sixth_order(tmp_path, label, biquad, integrator):
+    text = (ROOT / "cells/integrator.spice").read_text()
+    (tmp_path / NETLIST).write_text(text)
+    broken = loop.broken_loop(ROOT, tmp_path / NETLIST, label, biquad, integrator)
+    assert broken.node.startswith(f"xdut.{biquad}.vcmf")

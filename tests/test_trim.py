@@ -41,3 +41,18 @@ def test_gain_of_larger_magnitude_keeps_sign():
     high = Intermod(-40.0, 10.6e6, 10.8e6, 0.05 * 10 ** (1 / 20), 0.05 * 10 ** (0.5 / 20), 0, 0)
     assert trim.tone_gain_db(low) == pytest.approx(-2)
     assert trim.tone_gain_db(high) == pytest.approx(1)
+
+
+def test_sixth_order_deck_sets_the_pin(project):
+    class Sixth(trim.TransistorBench):
+        order6 = 1
+
+    deck = Sixth(project).deck("x", 23, "", "op").splitlines()
+    assert ".param order6=1" in deck and ".param order6=0" not in deck
+
+
+def test_fixture_without_default_order_raises(bench):
+    fixture = bench.setup.root / trim.FIXTURE
+    fixture.write_text(fixture.read_text().replace("order6=0", "order6=1"))
+    with pytest.raises(ValueError, match="order6=0"):
+        trim.TransistorBench(bench.setup)
