@@ -1,18 +1,20 @@
 CONFIG := signoff/begif.toml
-CONFIGS := signoff/integrator.toml signoff/begif.toml
+CONFIG6 := signoff/begif6.toml
 CROSSINGS := benches/crossings.toml
 SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ota capbank cmfb integrator
 JOBS ?= 4
 
-.PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift mismatch
+.PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift mismatch mismatch6
 
-# whole filter at typical: power-up tone run and the ac response
+# whole filter at typical: power-up tone run, the ac response and both modes
 sim: layout
 	$(SIM) tone --corner tt
 	$(SIM) ac --corner tt
 	cp build/signoff/begif.sim.ac/spec/ac/tt/ac_response.png doc/ac_response.png
+	signoff sim $(CONFIG6) ac6 --corner tt
+	cp build/signoff/begif6.sim.ac6/spec/ac6/tt/modes_response.png doc/modes_response.png
 
 test: pytest signoff
 
@@ -28,8 +30,14 @@ layout:
 	  test -s build/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no gds, see build/layout/$$cell.log"; exit 1; }; \
 	done
 
+# the integrator first, then both modes side by side with the sixth order
+# niced, each with its log under build/logs
 signoff: layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; signoff run signoff/integrator.toml || status=1; \
+	nice -n 5 signoff run $(CONFIG6) > build/logs/begif6.log 2>&1 & sixth=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$sixth || status=1; cat build/logs/begif6.log; exit $$status
 
 # block benches at every corner, and the code step at ss_cold
 blocks:

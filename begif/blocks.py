@@ -7,6 +7,7 @@ from begif import measure, model
 from begif.loop import BIQUAD, FILTER, _read, find_instance, logical_lines, names, read_subckt
 from begif.ngspice import read_wrdata, run, vector
 from begif.trim import FIXTURE, NOMINAL_CODE, TransistorBench, grid
+from begif.sixth import SixthOrderBench
 
 # ac grid of the node runs; the model interpolates between its points
 SWEEP_START = 3e6
@@ -187,10 +188,6 @@ def noise_deck(setup, deck, code=NOMINAL_CODE):
 
 
 # elements of the sixth-order mode
-
-class SixthOrderBench(TransistorBench):
-    order6 = 1
-
 
 # sixth-order levels of the mode lines
 MODE_LINES = ("von on 0 {vdd}", "voff off 0 0")

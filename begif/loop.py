@@ -213,8 +213,13 @@ def broken_loop(root, netlist, label, biquad_instance, integrator_instance):
     broken, gates = break_biquad(biquad, integrator_instance, integrator)
     top_copy = swap_model(top, biquad_instance, BROKEN_BIQUAD, top.name)
     path = f"xdut.{biquad_instance}"
+
+    # a correction net brought out as a port is named by the top level
+    node = f"{path}.{gates}"
+    if gates in biquad.ports:
+        node = f"xdut.{find_instance(top, biquad_instance).nodes[biquad.ports.index(gates)]}"
     return Loop(label, "\n\n".join(subckt.text() for subckt in (broken, top_copy)),
-                f"{path}.{gates}", f"v.{path}.{VOLTAGE_PROBE}")
+                node, f"v.{path}.{VOLTAGE_PROBE}")
 
 
 def _read(path):

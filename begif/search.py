@@ -61,6 +61,30 @@ def search(compare, bits=BITS, threshold_db=THRESHOLD_DB):
     return Result(code, tuple(trials))
 
 
+def search_ahead(compare_many, bits=BITS, threshold_db=THRESHOLD_DB):
+    """The same search, two bits a round: each trial is compared together with
+    both trials that can follow it, so a round takes one batch of three."""
+    threshold = 10 ** (threshold_db / 20)
+    seen = {}
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if trial not in seen:
+            batch = [trial]
+            if bit > 0:
+                batch += [trial | (1 << (bit - 1)), code | (1 << (bit - 1))]
+            results = list(compare_many(batch))
+            if len(results) != len(batch):
+                raise ValueError(f"compare of {len(batch)} codes returned {len(results)} results")
+            seen.update(zip(batch, results))
+        low, high = (_amplitude(trial, value) for value in seen[trial])
+        if not high < threshold * low:
+            code = trial
+
+    # the decisions again from the table, so the result is that of search()
+    return search(lambda trial: seen[trial], bits, threshold_db)
+
+
 def _amplitude(code, value):
     value = float(value)
     if not (math.isfinite(value) and value > 0):

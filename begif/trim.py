@@ -10,7 +10,7 @@ import numpy as np
 
 from begif import measure
 from begif.ngspice import SimulationError, run, vector
-from begif.search import HIGH_TONE_HZ, LOW_TONE_HZ, search
+from begif.search import HIGH_TONE_HZ, LOW_TONE_HZ, search_ahead
 
 CELLS = ("cells/biquad.spice", "cells/begif_filter.spice")
 FIXTURE = "benches/fixture.sp"
@@ -82,7 +82,6 @@ class TransistorBench:
     def __init__(self, setup, max_step="2n"):
         self.setup = setup
         self.max_step = max_step
-        self.compares = 0
 
         paths = [setup.root / cell for cell in self.parents] + [setup.root / FIXTURE]
         for path in paths:
@@ -142,10 +141,8 @@ class TransistorBench:
         return self._differential(name, self.deck(title, code, sources, analysis), "time")
 
     def compare(self, code):
-        self.compares += 1
-        name = f"search{self.compares}_code{code}"
         sources = two_tones(LOW_TONE_HZ, HIGH_TONE_HZ, SEARCH_PEAK)
-        time, output = self._transient(name, f"search trial {self.compares}", code,
+        time, output = self._transient(f"search_code{code}", "search trial", code,
                                        sources, SEARCH_STOP)
         low, high = measure.tone_amplitudes(time, output, [LOW_TONE_HZ, HIGH_TONE_HZ],
                                             SEARCH_START, SEARCH_STOP)
@@ -182,15 +179,12 @@ class AcSearchBench(TransistorBench):
     """The same search, with amplitudes from a short AC run in place of a two-tone transient."""
 
     def compare(self, code):
-        self.compares += 1
-
         # ngspice returns only the first point of a two-point linear sweep, so the
         # sweep takes three and the ends are used
         analysis = f"ac lin 3 {LOW_TONE_HZ / 1e6:g}meg {HIGH_TONE_HZ / 1e6:g}meg"
-        deck = self.deck(f"search trial {self.compares}", code, AC_INPUT, analysis)
-        frequency, output = self._differential(f"search{self.compares}_code{code}", deck,
-                                               "frequency")
-        grid(f"search trial {self.compares}", frequency,
+        deck = self.deck("search trial", code, AC_INPUT, analysis)
+        frequency, output = self._differential(f"search_code{code}", deck, "frequency")
+        grid(f"search trial at code {code}", frequency,
              np.linspace(LOW_TONE_HZ, HIGH_TONE_HZ, 3))
         return abs(output[0]), abs(output[-1])
 
@@ -202,7 +196,9 @@ def tone_gain_db(intermod):
 
 
 def searched(bench):
-    result = search(bench.compare)
+    # three trials a round, each ngspice process in its own folder
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        result = search_ahead(lambda codes: list(pool.map(bench.compare, codes)))
     for trial in result.trials:
         decision = "keep" if trial.keep else "clear"
         print(f"trial {trial.code}: 10.2 MHz {trial.low:.6g}, 11.2 MHz {trial.high:.6g}, {decision}")

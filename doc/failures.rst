@@ -621,3 +621,20 @@ resistor was also checked and does not help: in the kit's models a
 res_high_po_0p35 of l = 1 um rises 3.1e-4 per kelvin against 5.1e-4 at
 l = 100 um, 2.5% over the whole range. The temperature share needs less lag
 in the unit itself, and both misses stay open in signoff/pending.
+
+VCM held low by the parked third biquad
+---------------------------------------
+
+The first cut of the sixth-order mode parked the nodes of biquad 3 on VCM
+itself in the fourth-order mode. From power-up at tt the tone bench read
+-4.67 dB and 1.255 mA (at most 3 dB off, and 1.327 mA before). A copy of the
+same deck run to 8 us showed why: VCM rose to only 0.14 V at 1 us, 0.65 V at
+5 us and 0.78 V at 8 us, against about 1.0 V at its operating point, and every
+CMFB reference and node A of biquad 1 followed it. The parked nodes, with
+their banks, hang on the 225 kohm output filter of VCM and charge through it.
+A first cut before this one, with a VBPC switch of its own for biquad 3,
+showed the same symptom and was wrongly put down to that switch. The mode
+cell now makes a separate parking level, a copy of the VCM replica of the
+bias (two 6.7 uA branches, without the ceiling clamp), and the parking gates
+take that. The tone bench at tt then read +0.49 dB, 1.341 mA and a
+common mode of 1.38 mV 10 us after the ramp.

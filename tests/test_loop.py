@@ -240,4 +240,5 @@ def test_product_cells_break_in_sixth_order(tmp_path, label, biquad, integrator)
     text = (ROOT / "cells/integrator.spice").read_text()
     (tmp_path / NETLIST).write_text(text)
     broken = loop.broken_loop(ROOT, tmp_path / NETLIST, label, biquad, integrator)
-    assert broken.node.startswith(f"xdut.{biquad}.vcmf")
+    number = biquad[-1]
+    assert broken.node == f"xdut.vcmf{'a' if integrator == 'xia' else 'b'}{number}"

@@ -75,3 +75,25 @@ def test_search_runs_msb_first_with_six_compares(die):
 def test_bad_compare_raises(reply):
     with pytest.raises(ValueError):
         search.search(lambda code: reply)
+
+
+@pytest.mark.parametrize("die", [0.7, 0.93, 1.0, 1.07, 1.3])
+def test_search_ahead_gives_the_same_result(die):
+    one, many = FakeBank(die), FakeBank(die)
+    batches = []
+
+    def compare_many(codes):
+        batches.append(list(codes))
+        return [many.compare(code) for code in codes]
+
+    expected = search.search(one.compare)
+    result = search.search_ahead(compare_many)
+    assert result == expected
+    assert len(batches) == 3
+    assert all(len(batch) == 3 for batch in batches)
+    assert [trial.code for trial in result.trials] == one.codes
+
+
+def test_search_ahead_refuses_short_batches():
+    with pytest.raises(ValueError, match="returned 2"):
+        search.search_ahead(lambda codes: [(1.0, 1.0)] * 2)
