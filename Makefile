@@ -30,13 +30,15 @@ layout:
 	  test -s build/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no gds, see build/layout/$$cell.log"; exit 1; }; \
 	done
 
-# the integrator first, then both modes side by side with the sixth order
-# niced, each with its log under build/logs
+# the integrator first, then both modes side by side, each with its log under
+# build/logs. Five and three cores for the plain decks and six ngspice slots
+# for the command benches (begif/ngspice.py) keep the whole-filter runs,
+# about 1.2 GB each, inside the machine's memory
 signoff: layout
 	mkdir -p build/logs
 	status=0; signoff run signoff/integrator.toml || status=1; \
-	nice -n 5 signoff run $(CONFIG6) > build/logs/begif6.log 2>&1 & sixth=$$!; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run -j 3 $(CONFIG6) > build/logs/begif6.log 2>&1 & sixth=$$!; \
+	signoff run -j 5 $(CONFIG) || status=1; \
 	wait $$sixth || status=1; cat build/logs/begif6.log; exit $$status
 
 # block benches at every corner, and the code step at ss_cold
@@ -74,3 +76,7 @@ drift: layout
 mismatch: layout
 	-signoff sim $(CONFIG) psrr --corner tt --samples 60 --seed 1070 -j $(JOBS) --out build/mismatch
 	python3 -m begif.mismatch build/mismatch/spec/values.csv
+
+# supply rejection of the sixth-order mode over the 20 mismatch samples of its row
+mismatch6: layout
+	signoff sim benches/mismatch6.toml psrr6 --corner tt --samples 20 -j $(JOBS) --out build/mismatch6

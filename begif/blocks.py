@@ -215,6 +215,24 @@ MODE_RUNS = (
     ("switch_off.txt", "switch", "switch"),
     ("multiplexer.txt", "mux", "mux"),
 )
+
+# fourth-order levels, with biquad 3 idle
+FOURTH_LINES = ("von on 0 0", "voff off 0 {vdd}")
+
+FOURTH_PAIRS = {
+    "damping": ("dp", "dn"),
+    "unit_input": ("uip", "uin"),
+    "idle_unit": ("fp", "fn"),
+    "mux": ("xp", "xn"),
+}
+
+FOURTH_RUNS = (
+    ("damping.txt", "damping", "damping"),
+    ("unit_input.txt", "unit_input", "unit_input"),
+    ("idle_unit.txt", "idle_unit", "idle_unit"),
+    ("multiplexer.txt", "mux", "mux"),
+)
+
 MULTIPLEXER_OUTPUT = ("outp", "outn")
 RATED_LOAD_MARK = "* next stage"
 
@@ -239,34 +257,39 @@ def rated_load(fixture):
     return lines
 
 
+def _element(cell, name, nets, suffix=""):
+    return renamed(find_instance(cell, name).line(), {**nets, "vss": "0"}, suffix)
+
+
+def _unit_input():
+    nets = {"outp": "uip", "outn": "uin", "next_p": "ui_next_p", "next_n": "ui_next_n",
+            "next_cmfb": "ui_next_cmfb"}
+    return [renamed(line, nets, "_ui") for line in NEXT_UNIT if not line.startswith("*")]
+
+
 def mode_networks(cell, load):
     """Element lines of every network, from the filter cell and the fixture's next stage."""
-
-    def element(name, nets, suffix=""):
-        return renamed(find_instance(cell, name).line(), {**nets, "vss": "0"}, suffix)
 
     # the far side of a gate, the parking level or biquad 2's node, is held at vcm
     def gate(name, node):
         near, far = find_instance(cell, name).nodes[:2]
-        return element(name, {near: node, far: "held"})
+        return _element(cell, name, {near: node, far: "held"})
 
-    unit_input = {"outp": "uip", "outn": "uin", "next_p": "ui_next_p", "next_n": "ui_next_n",
-                  "next_cmfb": "ui_next_cmfb"}
     return [
         "* damping cell, switch on",
-        element("xd1", {"mp": "dp", "mn": "dn"}),
+        _element(cell, "xd1", {"mp": "dp", "mn": "dn"}),
         "",
         "* fixed resistor of biquad 3",
-        element("xrd3", {"m3p": "rp", "m3n": "rn"}),
+        _element(cell, "xrd3", {"m3p": "rp", "m3n": "rn"}),
         "",
         "* input unit as node a of the biquad runs sees it",
-        *(renamed(line, unit_input, "_ui") for line in NEXT_UNIT if not line.startswith("*")),
+        *_unit_input(),
         "",
         "* second input unit of biquad 3. Its correction gates take a cmfb of their",
         "* own, which senses held nets, because in the filter the cmfb of node a",
         "* already loads the node and its sense capacitors would count twice",
-        element("xgin3", {"m2p": "gip", "m2n": "gin", "m3p": "gop", "m3n": "gon",
-                          "vcmfa3": "g_cmfb", "vbn3": "vbn"}),
+        _element(cell, "xgin3", {"m2p": "gip", "m2n": "gin", "m3p": "gop", "m3n": "gon",
+                                 "vcmfa3": "g_cmfb", "vbn3": "vbn"}),
         "xgcm held held vcm g_cmfb vbn vdd 0 cmfb",
         "",
         "eheld held 0 vcm 0 1",
@@ -276,44 +299,96 @@ def mode_networks(cell, load):
         gate("xk2", "kn"),
         "",
         "* output multiplexer into the rated load, biquad 2's gates open",
-        element("xo3p", {"m3p": "xp"}),
-        element("xo3n", {"m3n": "xn"}),
-        element("xo2p", {"m2p": "held"}),
-        element("xo2n", {"m2n": "held"}),
+        _element(cell, "xo3p", {"m3p": "xp"}),
+        _element(cell, "xo3n", {"m3n": "xn"}),
+        _element(cell, "xo2p", {"m2p": "held"}),
+        _element(cell, "xo2n", {"m2n": "held"}),
         *(renamed(line, {}, "_load") for line in load),
     ]
+
+
+def fourth_networks(cell, load):
+    """Element lines of every network at the fourth-order levels."""
+    return [
+        "* damping cell, switch off",
+        _element(cell, "xd1", {"mp": "dp", "mn": "dn"}),
+        "",
+        "* input unit as node a of the biquad runs sees it",
+        *_unit_input(),
+        "",
+        "* idle input unit of biquad 3. The mode cell pulls its tail bias to vss",
+        "* and its correction gates to vdd. Its outputs sit on the parked nodes of",
+        "* biquad 3, held here at vcm",
+        _element(cell, "xgin3", {"m2p": "fp", "m2n": "fn", "m3p": "held", "m3n": "held",
+                                 "vcmfa3": "vdd", "vbn3": "0"}),
+        "",
+        "eheld held 0 vcm 0 1",
+        "",
+        "* output multiplexer into the rated load, biquad 3's gates open",
+        _element(cell, "xo2p", {"m2p": "xp"}),
+        _element(cell, "xo2n", {"m2n": "xn"}),
+        _element(cell, "xo3p", {"m3p": "held"}),
+        _element(cell, "xo3n", {"m3n": "held"}),
+        *(renamed(line, {}, "_load") for line in load),
+    ]
+
+
+@dataclass(frozen=True)
+class ModeDeck:
+    """Element runs of the mode at the levels of one filter order."""
+    title: str
+    levels: tuple
+    pairs: dict
+    runs: tuple
+    networks: object
+
+
+MODE_DECKS = {
+    6: ModeDeck("elements of the sixth-order mode", MODE_LINES, LOAD_PAIRS, MODE_RUNS,
+                mode_networks),
+    4: ModeDeck("elements of the sixth-order mode at fourth-order levels", FOURTH_LINES,
+                FOURTH_PAIRS, FOURTH_RUNS, fourth_networks),
+}
 
 
 def _drive(label):
     return f"drive_{label}"
 
 
-def mode_netlist(setup):
+def _mode(order):
+    if order not in MODE_DECKS:
+        raise ValueError(f"no element runs for order {order!r}, expected 4 or 6")
+    return MODE_DECKS[order]
+
+
+def mode_netlist(setup, order=6):
+    mode = _mode(order)
     cell = read_subckt(_read(setup.root / FILTER), "begif_filter", FILTER)
     load = rated_load(_read(setup.root / FIXTURE))
-    holds = [line for label, pair in LOAD_PAIRS.items() for line in _hold(pair, label, _drive(label))]
+    holds = [line for label, pair in mode.pairs.items() for line in _hold(pair, label, _drive(label))]
     return [
-        "begif model, elements of the sixth-order mode, each network driven alone",
+        f"begif model, {mode.title}, each network driven alone",
         f'.include "{setup.header}"',
         f'.include "{setup.netlist}"',
         "",
-        f".param {' '.join(f'{_drive(label)}=0' for label in LOAD_PAIRS)}",
+        f".param {' '.join(f'{_drive(label)}=0' for label in mode.pairs)}",
         "",
         *BIAS,
-        *MODE_LINES,
+        *mode.levels,
         "",
-        *mode_networks(cell, load),
+        *mode.networks(cell, load),
         "",
         *holds,
         "",
     ]
 
 
-def mode_deck(setup):
+def mode_deck(setup, order=6):
+    mode = _mode(order)
     sweep = f"ac lin {SWEEP_POINTS} {SWEEP_START / 1e6:g}meg {SWEEP_STOP / 1e6:g}meg"
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for output, driven, sensed in MODE_RUNS:
-        control += [f"alterparam {_drive(label)}={int(label == driven)}" for label in LOAD_PAIRS]
+    for output, driven, sensed in mode.runs:
+        control += [f"alterparam {_drive(label)}={int(label == driven)}" for label in mode.pairs]
         control += ["reset", sweep,
                     f"let current = (i(e{sensed}n) - i(e{sensed}p)) / 2"]
         vectors = "current"
@@ -323,7 +398,11 @@ def mode_deck(setup):
             vectors += " output"
         control += [f"wrdata {output} {vectors}"]
     control += [".endc", ".end", ""]
-    return "\n".join(mode_netlist(setup) + control)
+    return "\n".join(mode_netlist(setup, order) + control)
+
+
+def mode_outputs(order=6):
+    return [output for output, _, _ in _mode(order).runs]
 
 
 def mode_vector(path, name, expected):
@@ -335,18 +414,29 @@ def mode_vector(path, name, expected):
     return values
 
 
+def _currents(folder, order):
+    frequency = sweep_frequencies()
+    current = {output: mode_vector(folder / output, "current", frequency)
+               for output in mode_outputs(order)}
+    return frequency, current, mode_vector(folder / "multiplexer.txt", "output", frequency)
+
+
 def read_mode(folder):
     """Admittances of the mode's elements per volt of differential drive. The
     second unit delivers into its held outputs the current that the holding
     sources take from them, so its gain is the negative of the current read."""
-    frequency = sweep_frequencies()
-    current = {output: mode_vector(folder / output, "current", frequency)
-               for output, _, _ in MODE_RUNS}
-    gain = mode_vector(folder / "multiplexer.txt", "output", frequency)
+    frequency, current, gain = _currents(folder, 6)
     return model.ModeLoads(frequency, current["damping.txt"], current["resistor.txt"],
                            current["unit_input.txt"], current["unit_output.txt"],
                            -current["unit_gain.txt"], current["switch_off.txt"],
                            current["multiplexer.txt"], gain)
+
+
+def read_fourth(folder):
+    """Admittances of the mode's elements at fourth-order levels, per volt of drive."""
+    frequency, current, gain = _currents(folder, 4)
+    return model.FourthOrderLoads(frequency, current["damping.txt"], current["unit_input.txt"],
+                                  current["idle_unit.txt"], current["multiplexer.txt"], gain)
 
 
 # gm curve of one unit
@@ -457,6 +547,7 @@ class Blocks:
     noise_b: np.ndarray
     curve: GmCurve
     transistors: measure.Passband
+    loads: model.FourthOrderLoads
 
 
 def _run(setup, name, deck, outputs):
@@ -473,8 +564,9 @@ def _biquad(a, b):
 
 
 def simulate(setup, code=NOMINAL_CODE):
-    """Block runs of one corner, two ngspice processes at a time, and the
-    whole filter on transistors at the same code for comparison."""
+    """Block runs of one corner, the mode's elements at their fourth-order
+    levels, two ngspice processes at a time, and the whole filter on
+    transistors at the same code for comparison."""
     bench = TransistorBench(setup)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         whole = pool.submit(bench.passband, code, f"code{code}")
@@ -488,6 +580,7 @@ def simulate(setup, code=NOMINAL_CODE):
             "noise_b": pool.submit(_run, setup, "noise_b", noise_deck(setup, NODE_B),
                                    ["noise.txt"]),
             "curve": pool.submit(_run, setup, "curve", curve_deck(setup), ["curve.txt"]),
+            "mode": pool.submit(_run, setup, "mode", mode_deck(setup, 4), mode_outputs(4)),
         }
         folders = {name: job.result() for name, job in jobs.items()}
         transistors = whole.result()
@@ -500,7 +593,7 @@ def simulate(setup, code=NOMINAL_CODE):
     currents = [np.abs(node.at(NOMINAL_CODE)) * read_noise(folders[name] / "noise.txt", noise)
                 for name, node in (("noise_a", on_noise.node_a), ("noise_b", on_noise.node_b))]
     return Blocks(biquad, noise, *currents, read_curve(folders["curve"] / "curve.txt"),
-                  transistors)
+                  transistors, read_fourth(folders["mode"]))
 
 
 @dataclass(frozen=True)
@@ -521,8 +614,7 @@ def simulate_sixth(setup, code=NOMINAL_CODE):
                                   [output for output, _, _ in node_runs(NODE_A)]),
             "node_b": pool.submit(_run, setup, "node_b", node_deck(setup, NODE_B),
                                   [output for output, _, _ in node_runs(NODE_B)]),
-            "mode": pool.submit(_run, setup, "mode", mode_deck(setup),
-                                [output for output, _, _ in MODE_RUNS]),
+            "mode": pool.submit(_run, setup, "mode", mode_deck(setup), mode_outputs()),
         }
         folders = {name: job.result() for name, job in jobs.items()}
         transistors = whole.result()

@@ -153,6 +153,13 @@ class Cascade:
                              f"has {2 * len(self.stages)} integrators")
         return die
 
+    def transfer(self, frequency, scale=1.0):
+        """Output pins per volt on node a of the last biquad."""
+        frequency = np.asarray(frequency, dtype=float)
+        if self.output is None:
+            return np.ones(frequency.shape, dtype=complex)
+        return self.output(frequency / scale)
+
     def grid(self, die=None, points=PASSBAND_POINTS):
         return self._gm(die).scale * np.linspace(self.frequency[0], self.frequency[-1], points)
 
@@ -168,7 +175,7 @@ class Cascade:
         for gain in gains[1:]:
             response = response * gain
         if self.output is not None:
-            response = response * self.output(np.asarray(frequency, dtype=float) / die.scale)
+            response = response * self.transfer(frequency, die.scale)
         return response
 
     def passband(self, code, die=None):
@@ -237,6 +244,45 @@ def sixth_order(biquad, loads):
     return Cascade((first, second, third), loads.multiplexer_gain)
 
 
+@dataclass(frozen=True)
+class FourthOrderLoads:
+    """Differential admittances of the sixth-order mode's elements at their
+    fourth-order levels, on the grid of the biquad runs.
+
+    damping is the cell with its switch open, unit_input a biased input unit
+    as node a of the biquad runs carries it, idle_unit an input unit of
+    biquad 3 with its tail off. multiplexer is the conducting output gate of
+    biquad 2 into the rated load, with the open gates of biquad 3 on the
+    output pins, multiplexer_gain the voltage at the pins per volt on node a
+    of biquad 2."""
+    frequency: np.ndarray
+    damping: np.ndarray
+    unit_input: np.ndarray
+    idle_unit: np.ndarray
+    multiplexer: np.ndarray
+    multiplexer_gain: np.ndarray
+
+
+# xgin of biquad 3 and xgin3, both on node a of biquad 2
+IDLE_UNITS = 2
+
+
+def fourth_order(biquad, loads):
+    """Two biquads in cascade with the mode's elements at fourth-order levels.
+
+    Node a of both biquads takes the damping cell with its switch open.
+    Node a of biquad 2 drives the idle input units of biquad 3 and the
+    output multiplexer in place of the next biquad's input unit that the
+    measured node a carries."""
+    if not np.array_equal(loads.frequency, biquad.frequency):
+        raise ValueError("the mode loads and the biquad lie on different frequency grids")
+    a = biquad.node_a
+    first = replace(biquad, node_a=a.loaded(loads.damping))
+    second = replace(biquad, node_a=a.loaded(loads.damping + IDLE_UNITS * loads.idle_unit
+                                             + loads.multiplexer - loads.unit_input))
+    return Cascade((first, second), loads.multiplexer_gain)
+
+
 # distortion
 
 def third_order(gm, g1, g3, u1, u2):
@@ -265,16 +311,16 @@ def intermod(filt, code, f1, f2, amplitude, g1, g3, unit_gm):
 
     Every unit adds a third-order current at the node it drives, found from
     its own input phasors; the currents are carried to the output by the
-    linear model. Products made in the first biquad pass the second."""
+    linear model. Products made in a biquad pass the biquads after it."""
     tones = np.array([f1, f2])
-    b = filt.at(tones)
     products = {}
     for name, (fa, fb) in {"lower": (0, 1), "upper": (1, 0)}.items():
         f3 = 2 * tones[fa] - tones[fb]
-        p = filt.at([f3])
         output = 0j
         drive = np.array([amplitude, amplitude], dtype=complex)
-        for stage in (0, 1):
+        for stage in range(len(filt.stages)):
+            b = filt.stage(stage, tones)
+            p = filt.stage(stage, [f3])
             v_a = b.gain(code) * drive
             v_b = b.node_b_gain(code) * drive
             # gain at the product's frequency, input phasors, node driven
@@ -289,12 +335,9 @@ def intermod(filt, code, f1, f2, amplitude, g1, g3, unit_gm):
                 current[node] += third_order(gain, g1, g3, u[fa], u[fb])
             at_a = (p.from_node_a(code)[0] * current["a"]
                     + p.from_node_b(code)[0] * current["b"])
-            if stage == 0:
-                output = at_a * p.gain(code)[0]
-            else:
-                output += at_a
+            output = output * p.gain(code)[0] + at_a
             drive = v_a
-        products[name] = output
+        products[name] = output * filt.transfer([f3])[0]
     out = filt.response(code, tones)
     return Products(products["lower"], products["upper"], out[0] * amplitude, out[1] * amplitude)
 
@@ -303,12 +346,14 @@ def intermod(filt, code, f1, f2, amplitude, g1, g3, unit_gm):
 
 def output_noise(filt, code, frequency, noise_a, noise_b):
     """Output noise density of the filter from the noise current densities of
-    node a and node b of a biquad, the same in both biquads."""
-    b = filt.at(frequency)
-    second = b.gain(code)
-    first = (np.abs(b.from_node_a(code) * noise_a) ** 2
-             + np.abs(b.from_node_b(code) * noise_b) ** 2)
-    return np.sqrt(first * np.abs(second) ** 2 + first)
+    node a and node b of a biquad, the same in every biquad."""
+    power = 0.0
+    for stage in range(len(filt.stages)):
+        b = filt.stage(stage, frequency)
+        power = (power * np.abs(b.gain(code)) ** 2
+                 + np.abs(b.from_node_a(code) * noise_a) ** 2
+                 + np.abs(b.from_node_b(code) * noise_b) ** 2)
+    return np.sqrt(power) * np.abs(filt.transfer(frequency))
 
 
 def integrated(frequency, density):

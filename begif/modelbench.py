@@ -33,6 +33,19 @@ def parameters(filt, code):
     return lines
 
 
+def load_lines(loads, names):
+    """Element admittances at 10.7 MHz and the multiplexer's transfer, for the log."""
+    w = 2 * math.pi * PARAMETERS_HZ
+    lines = []
+    for label, name in names:
+        y = model.Interpolated(loads.frequency, getattr(loads, name))([PARAMETERS_HZ])[0]
+        lines.append(f"{label}: C {1e15 * y.imag / w:.3f} fF, G {1e9 * y.real:.3f} nS")
+    gain = model.Interpolated(loads.frequency, loads.multiplexer_gain)([PARAMETERS_HZ])[0]
+    lines.append(f"multiplexer: gain {20 * math.log10(abs(gain)):.4f} dB, "
+                 f"lag {-1e3 * np.angle(gain):.2f} mrad")
+    return lines
+
+
 def corner_search(filt):
     tones = np.array([LOW_TONE_HZ, HIGH_TONE_HZ])
     return search(lambda code: filt.amplitudes(code, tones)).code
@@ -63,10 +76,19 @@ def report(name, result, out):
         out.append(f"miss, {dies.describe(miss)}")
 
 
+FOURTH_ORDER_LOADS = (
+    ("damping cell, switch off", "damping"),
+    ("input unit, as a load", "unit_input"),
+    ("idle input unit of biquad 3", "idle_unit"),
+    ("multiplexer into the rated load", "multiplexer"),
+)
+
+
 def bench(setup, corner):
     blocks = simulate(setup)
-    filt = model.Filter(blocks.biquad)
-    log = parameters(filt, NOMINAL_CODE)
+    filt = model.fourth_order(blocks.biquad, blocks.loads)
+    log = parameters(model.Filter(blocks.biquad), NOMINAL_CODE)
+    log += load_lines(blocks.loads, FOURTH_ORDER_LOADS)
     log.append(f"unit gm curve: g1 {1e6 * blocks.curve.g1:.4f} uS, "
                f"g3 {1e6 * blocks.curve.g3:.4f} uA/V^3")
 
@@ -140,7 +162,6 @@ LOADS = (
 
 def sixth_parameters(filt, loads, code):
     """Stage and element values at 10.7 MHz, for the log."""
-    w = 2 * math.pi * PARAMETERS_HZ
     lines = []
     for index in range(len(filt.stages)):
         b = filt.stage(index, [PARAMETERS_HZ])
@@ -150,16 +171,10 @@ def sixth_parameters(filt, loads, code):
                          f"G {1e6 * node.conductance(code)[0]:.4f} uS (differential)")
         lines.append(f"biquad {index + 1} input: gm {1e6 * abs(b.k_in[0]):.3f} uS, "
                      f"lag {-1e3 * np.angle(b.k_in[0]):.2f} mrad")
-    for label, name in LOADS:
-        y = model.Interpolated(loads.frequency, getattr(loads, name))([PARAMETERS_HZ])[0]
-        lines.append(f"{label}: C {1e15 * y.imag / w:.3f} fF, G {1e9 * y.real:.3f} nS")
-    gain = filt.output([PARAMETERS_HZ])[0]
     unit = model.Interpolated(loads.frequency, loads.unit_gain)([PARAMETERS_HZ])[0]
     lines.append(f"second input unit: gm {1e6 * abs(unit):.3f} uS, "
                  f"lag {-1e3 * np.angle(unit):.2f} mrad")
-    lines.append(f"multiplexer: gain {20 * math.log10(abs(gain)):.4f} dB, "
-                 f"lag {-1e3 * np.angle(gain):.2f} mrad")
-    return lines
+    return lines + load_lines(loads, LOADS)
 
 
 def bench_sixth(setup, corner):

@@ -1,6 +1,11 @@
+import fcntl
 import math
+import os
 import re
 import subprocess
+import tempfile
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +19,40 @@ FAILURES = re.compile(
 ONE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 
 
+# A whole-filter run takes about 1.2 GB, so the command benches of every
+# configuration running at once share a fixed number of ngspice slots,
+# taken by lock files, to stay inside the machine's memory
+SLOTS = int(os.environ.get("BEGIF_NGSPICE_SLOTS", "6"))
+SLOT_FOLDER = Path(os.environ.get("BEGIF_NGSPICE_SLOT_DIR",
+                                  Path(tempfile.gettempdir()) / f"begif-ngspice-{os.getuid()}"))
+SLOT_POLL = 0.5
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+@contextmanager
+def slot(count=SLOTS, folder=SLOT_FOLDER):
+    if count < 1:
+        raise ValueError(f"BEGIF_NGSPICE_SLOTS must be at least 1, got {count}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
 
 
 class Table(dict):
@@ -37,7 +74,7 @@ def run(deck, folder, outputs=()):
         (folder / name).unlink(missing_ok=True)
     (folder / DECK).write_text(deck)
 
-    with open(folder / LOG, "w") as log:
+    with slot(), open(folder / LOG, "w") as log:
         result = subprocess.run(["ngspice", "-b", DECK], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)

@@ -57,6 +57,10 @@ Ports
      - input
      - static CMOS trim code, TRIM5 the MSB; a higher code adds capacitance
        and lowers the centre
+   * - ORDER6
+     - input
+     - static CMOS mode pin; low for the fourth-order filter, high for the
+       sixth-order filter of three biquads
    * - IREF
      - input
      - 10 uA reference current sunk into the macro

@@ -1,11 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from begif import blocks, dies, measure, model
 from begif.search import DECISION_HZ
-from begif.trim import NOMINAL_CODE
+from begif.trim import NOMINAL_CODE, Setup
 from tables import write_wrdata
 
 GM = 120e-6
@@ -503,3 +504,171 @@ def test_node_code_outside_six_bits_raises(code):
     node = ideal_biquad().node_a
     with pytest.raises(ValueError):
         node.at(code)
+
+
+# elements of the mode at fourth-order levels
+
+def fourth_loads(frequency=GRID, **values):
+    """Fourth-order loads, every one open unless given."""
+    zero = np.zeros(frequency.size, dtype=complex)
+    parts = {name: zero for name in ("damping", "unit_input", "idle_unit", "multiplexer")}
+    parts["multiplexer_gain"] = np.ones(frequency.size, dtype=complex)
+    for name, value in values.items():
+        parts[name] = value * np.ones(frequency.size, dtype=complex)
+    return model.FourthOrderLoads(frequency, **parts)
+
+
+def test_fourth_order_without_loads_is_the_filter():
+    biquad = ideal_biquad()
+    tones = np.array([10.2e6, 10.7e6, 11.2e6])
+    filt = model.fourth_order(biquad, fourth_loads())
+    assert len(filt.stages) == 2
+    assert filt.response(9, tones) == pytest.approx(model.Filter(biquad).response(9, tones),
+                                                    rel=1e-12)
+
+
+def test_fourth_order_places_each_load_on_its_node():
+    biquad = ideal_biquad()
+    values = {"damping": 1.0, "unit_input": 10.0, "idle_unit": 100.0, "multiplexer": 1e3}
+    first, second = model.fourth_order(biquad, fourth_loads(**values)).stages
+    a = biquad.node_a.admittance
+    assert first.node_a.admittance == pytest.approx(a + 1.0)
+    assert second.node_a.admittance == pytest.approx(a + 1.0 - 10.0 + 2 * 100.0 + 1e3)
+    for stage in (first, second):
+        assert stage.node_b.admittance == pytest.approx(biquad.node_b.admittance)
+        assert stage.node_a.steps is biquad.node_a.steps
+        assert stage.k_in == pytest.approx(biquad.k_in)
+        assert stage.k_ab == pytest.approx(biquad.k_ab)
+        assert stage.k_ba == pytest.approx(biquad.k_ba)
+
+
+def test_fourth_order_output_goes_through_the_multiplexer():
+    biquad = ideal_biquad()
+    tones = np.array([10.7e6])
+    plain = model.fourth_order(biquad, fourth_loads()).response(0, tones)
+    gated = model.fourth_order(biquad, fourth_loads(multiplexer_gain=0.9j)).response(0, tones)
+    assert gated == pytest.approx(0.9j * plain, rel=1e-9)
+
+
+def test_capacitance_on_node_a_of_the_second_biquad_lowers_the_centre():
+    frequency = np.linspace(9e6, 12e6, 6001)
+    extra = 2j * np.pi * GRID * 0.04 * CAPACITANCE
+    loaded = model.fourth_order(ideal_biquad(), fourth_loads(multiplexer=extra))
+    first = single_centre(frequency, loaded.stage(0, frequency).gain(0))
+    second = single_centre(frequency, loaded.stage(1, frequency).gain(0))
+    assert first == pytest.approx(F0, rel=1e-4)
+    assert second == pytest.approx(F0 / math.sqrt(1.04), rel=2e-3)
+
+
+def test_fourth_order_loads_on_another_grid_raise():
+    with pytest.raises(ValueError):
+        model.fourth_order(ideal_biquad(), fourth_loads(blocks.sweep_frequencies()))
+
+
+def test_cascade_without_output_passes_node_a():
+    transfer = model.Filter(ideal_biquad()).transfer([10e6, 11e6])
+    assert np.array_equal(transfer, np.ones(2, dtype=complex))
+
+
+def test_intermod_of_equal_stages_matches_the_filter():
+    biquad = ideal_biquad()
+    arguments = (5, 10.2e6, 11.2e6, 0.05, 118e-6, -430e-6, 40e-6)
+    filt = model.intermod(model.Filter(biquad), *arguments)
+    cascade = model.intermod(model.Cascade((biquad, ideal_biquad())), *arguments)
+    for name in ("lower", "upper", "tone_low", "tone_high"):
+        assert getattr(cascade, name) == pytest.approx(getattr(filt, name), rel=1e-12)
+
+
+def test_intermod_through_the_output_transfer():
+    biquad = ideal_biquad()
+    arguments = (5, 10.2e6, 11.2e6, 0.05, 118e-6, -430e-6, 40e-6)
+    plain = model.intermod(model.Filter(biquad), *arguments)
+    gated = model.intermod(model.Cascade((biquad, biquad), np.full(GRID.size, 0.8j)),
+                           *arguments)
+    assert gated.lower == pytest.approx(0.8j * plain.lower, rel=1e-9)
+    assert gated.upper == pytest.approx(0.8j * plain.upper, rel=1e-9)
+    assert gated.dbc == pytest.approx(plain.dbc, abs=1e-9)
+
+
+def test_output_noise_of_unequal_stages():
+    frequency = GRID
+    first, second = ideal_biquad(), ideal_biquad(conductance=2 * CONDUCTANCE)
+    output = np.full(frequency.size, 0.5 + 0.5j)
+    filt = model.Cascade((first, second), output)
+    density_a, density_b = 3e-12, 5e-12
+    one, two = filt.stage(0, frequency), filt.stage(1, frequency)
+
+    def own(b):
+        return (np.abs(b.from_node_a(0) * density_a) ** 2
+                + np.abs(b.from_node_b(0) * density_b) ** 2)
+
+    expected = np.sqrt(own(one) * np.abs(two.gain(0)) ** 2 + own(two)) * abs(0.5 + 0.5j)
+    density = model.output_noise(filt, 0, frequency, np.full(frequency.size, density_a),
+                                 np.full(frequency.size, density_b))
+    assert density == pytest.approx(expected, rel=1e-9)
+
+
+def test_fourth_order_deck_holds_biquad_3_idle(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    setup = Setup(root, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    lines = blocks.mode_deck(setup, 4).splitlines()
+    elements = [line for line in lines if line and line[0] in "xce"]
+
+    assert "von on 0 0" in lines and "voff off 0 {vdd}" in lines
+    for net in ("mp", "mn", "m2p", "m2n", "m3p", "m3n", "vpark", "vss", "vcmfa3", "vbn3"):
+        assert not any(net in line.split()[1:] for line in elements), net
+    assert "xd1 dp dn on off vdd 0 damping" in lines
+    assert "xgin3 fp fn held held vdd 0 vbnc vbpc vdd 0 ota" in lines
+    assert "xo2p xp outp off on vdd 0 tgate" in lines
+    assert "xo3p held outp on off vdd 0 tgate" in lines
+    assert any(line.startswith("xnext_ui uip uin ") for line in lines)
+    assert any(line.startswith("cop_load outp 0") for line in lines)
+    for label, (positive, negative) in blocks.FOURTH_PAIRS.items():
+        assert f"e{label}p {positive} cm_{label} d_{label} 0 0.5" in lines
+    for output, _, _ in blocks.FOURTH_RUNS:
+        assert any(line.startswith(f"wrdata {output} current") for line in lines)
+    assert "wrdata multiplexer.txt current output" in lines
+    assert "set num_threads=1" in lines
+
+
+def test_mode_deck_of_another_order_raises(tmp_path):
+    setup = Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(ValueError):
+        blocks.mode_deck(setup, 5)
+
+
+def write_fourth_runs(folder, frequency=None):
+    frequency = blocks.sweep_frequencies() if frequency is None else frequency
+    omega = 2 * np.pi * frequency
+    currents = {}
+    for index, (output, _, _) in enumerate(blocks.FOURTH_RUNS):
+        currents[output] = (index + 1) * 1e-8 + 1j * omega * (index + 1) * 1e-15
+        columns = {"frequency": frequency, "current": currents[output]}
+        if output == "multiplexer.txt":
+            columns["output"] = np.exp(-1j * omega * 2e-10)
+        write_wrdata(folder / output, columns)
+    return currents
+
+
+def test_read_fourth_takes_currents_per_volt(tmp_path):
+    currents = write_fourth_runs(tmp_path)
+    loads = blocks.read_fourth(tmp_path)
+    assert loads.damping == pytest.approx(currents["damping.txt"], rel=1e-8)
+    assert loads.unit_input == pytest.approx(currents["unit_input.txt"], rel=1e-8)
+    assert loads.idle_unit == pytest.approx(currents["idle_unit.txt"], rel=1e-8)
+    assert loads.multiplexer == pytest.approx(currents["multiplexer.txt"], rel=1e-8)
+    omega = 2 * np.pi * blocks.sweep_frequencies()
+    assert loads.multiplexer_gain == pytest.approx(np.exp(-1j * omega * 2e-10), rel=1e-8)
+
+
+@pytest.mark.parametrize("fault", ["missing", "shifted grid", "no output"])
+def test_bad_fourth_order_run_raises(tmp_path, fault):
+    frequency = blocks.sweep_frequencies()
+    write_fourth_runs(tmp_path, 1.001 * frequency if fault == "shifted grid" else frequency)
+    if fault == "missing":
+        (tmp_path / "idle_unit.txt").unlink()
+    elif fault == "no output":
+        write_wrdata(tmp_path / "multiplexer.txt",
+                     {"frequency": frequency, "current": 1e-6 + 0j * frequency})
+    with pytest.raises(ValueError):
+        blocks.read_fourth(tmp_path)

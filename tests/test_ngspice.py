@@ -92,3 +92,35 @@ def test_deck_without_one_thread_raises(tmp_path):
     with pytest.raises(ValueError, match="num_threads"):
         run(deck, tmp_path / "threads", ["ac.txt"])
     assert not (tmp_path / "threads").exists()
+
+
+def test_slots_are_exclusive(tmp_path):
+    import threading
+
+    from begif.ngspice import slot
+
+    held, most, lock = [], [0], threading.Lock()
+
+    def work():
+        with slot(2, tmp_path) as index:
+            with lock:
+                held.append(index)
+                most[0] = max(most[0], len(held))
+            threading.Event().wait(0.05)
+            with lock:
+                held.remove(index)
+
+    threads = [threading.Thread(target=work) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] <= 2 and not held
+
+
+def test_slot_count_must_be_positive(tmp_path):
+    from begif.ngspice import slot
+
+    with pytest.raises(ValueError, match="at least 1"):
+        with slot(0, tmp_path):
+            pass

@@ -17,11 +17,17 @@ marked schematic where they are.
 ```
                biquad xbq1                           biquad xbq2
           +-------------------------+          +-------------------------+
- INP  --->| Gin --> A <--- Gfb <-- B |--- mp -->| Gin --> A <--- Gfb <-- B |---> OUTP
- INN  --->|     Gq on A   A --> Gfw  |--- mn -->|     Gq on A   A --> Gfw  |---> OUTN
-          +-------------------------+          +-------------------------+
- TRIM5..0 ----> capacitor bank on every node A and B (4 nodes, both sides)
+ INP  --->| Gin --> A <--- Gfb <-- B |--- mp -->| Gin --> A <--- Gfb <-- B |-- m2p/m2n --+-----------> mux --> OUTP
+ INN  --->|     Gq on A   A --> Gfw  |--- mn -->|     Gq on A   A --> Gfw  |             |             ^   --> OUTN
+          +-------------------------+          +-------------------------+             v             |
+            damping switched in on mp/mn and m2p/m2n with ORDER6 high     +---------------------------+ |
+                                                                          | 2 Gin --> A <--- Gfb <-- B |-+ m3p/m3n
+                                                                          | Gq and fixed damping on A  |
+                                                                          +---------------------------+
+                                                                           biquad xbq3, parked at ORDER6 low
+ TRIM5..0 ----> capacitor bank on every node A and B (4 or 6 nodes, both sides)
  IREF --------> bias: VBN, VBNC, VBPC, and VCM to the driving stage
+ ORDER6 ------> mode cell: lines on and off, VBN3 of biquad 3, parking level
 ```
 
 Each integrating node is one `integrator`: eight unit transconductors in
@@ -42,8 +48,11 @@ number of units.
 | capbank | cells/capbank.spice | layout/capbank.tcl | fixed branch of 34 units and six binary branches of 1 to 32 units a side, all from one 4.84 um cap_mim_m3_1 unit, each branch with a series poly resistor and an nfet_01v8 switch to VSS, diode pull-downs on the bottom plates |
 | bias | cells/bias.spice | | VBN, VBNC, VBPC and VCM from IREF. VCM is a replica of the pair's gate-source voltage with a ceiling one PMOS threshold above VBPC, and leaves through a 0.6 MHz RC filter |
 | integrator | cells/integrator.spice | layout/integrator.tcl | 8 ota units, cmfb and capbank of one node; the cmfb output (vcmo) and the correction gates (vcmfb) are separate ports |
-| biquad | cells/biquad.spice | | two integrators, Gin and Gq, the cmfb wires and a 100 kohm damping resistor across node A |
-| begif_filter | cells/begif_filter.spice | | bias and two biquads |
+| tgate | cells/tgate.spice | | transmission gate for a switch at VCM: nfet_01v8 W = 2 um with pfet_01v8_lvt W = 4, L = 0.35 um |
+| damping | cells/damping.spice | | two 280 kohm res_high_po_0p35 halves with a tgate between them, so the switch sits at the common mode |
+| mode | cells/mode.spice | | ORDER6 buffers (lines on and off), the tail bias of biquad 3 through a tgate with a pull-down, pull-ups on biquad 3's correction nets, and the parking level, a copy of the VCM replica |
+| biquad | cells/biquad.spice | | two integrators, Gin and Gq, the cmfb wires and a 100 kohm damping resistor across node A; node B and both correction nets are ports |
+| begif_filter | cells/begif_filter.spice | | bias, mode cell, three biquads, switched damping on biquads 1 and 2, the fixed damping and second input unit of biquad 3, the output multiplexer and the parking gates |
 
 ## Ports
 
@@ -53,6 +62,7 @@ number of units.
 | INP, INN | input | differential input, DC-coupled at VCM |
 | OUTP, OUTN | output | differential output at VCM; rated for the input of one unit transconductor and 50 fF a side |
 | TRIM5 to TRIM0 | input | static CMOS trim code; code 0 gives the highest centre frequency, code 23 centres a typical die |
+| ORDER6 | input | static CMOS mode pin: low for the fourth-order filter of two biquads, high for the sixth-order filter of three |
 | IREF | input | 10 uA reference current sunk into the macro |
 | VCM | output | common-mode reference for the stage that drives INP and INN; about 200 kohm source resistance with 1.25 pF to VSS, so it may drive gates only |
 
