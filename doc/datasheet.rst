@@ -7,8 +7,9 @@ SKY130 with the 1.8 V devices. Two synchronously tuned biquads of Q = 8 are
 cascaded, which gives a -3 dB bandwidth near 0.86 MHz and 0 dB of gain at the
 centre. Process, supply and temperature move the centre by up to 30%, so the
 digital baseband trims it at power-up with a 6-bit capacitor code shared by
-all four integrating nodes. The macro needs a 10 uA reference current and
-draws about 1.3 mA from the supply.
+all four integrating nodes. A static pin, ORDER6, adds a third biquad for a
+sixth-order response. The macro needs a 10 uA reference current and draws
+about 1.3 mA from the supply, or 2.0 mA in the sixth-order mode.
 
 Block diagram
 -------------
@@ -110,7 +111,10 @@ ngspice .noise, which has no noise of large-signal or clocked operation.
 Unless stated otherwise, the corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C,
 resistors and capacitors low), and a range gives the least and greatest
-value over the three.
+value over the three. The table is from the sign-off run of revision
+4f18be5, the first with the sixth-order mode cells. The plots and the
+sections on trim, trim yield and drift below are from the revision before
+them, whose centre at code 23 read 0.6 to 0.7% higher on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -123,37 +127,37 @@ value over the three.
      - Bench, corner
    * - Centre frequency after trim (geometric mean of the -3 dB edges)
      - 10.5395 to 10.8605 MHz
-     - 10.634 to 10.716 MHz
+     - 10.633 to 10.688 MHz
      - extracted
      - trim, all three
    * - -3 dB bandwidth after trim
      - 0.7 to 1.0 MHz
-     - 0.715 to 0.970 MHz
+     - 0.720 to 0.973 MHz
      - extracted
      - trim, all three
    * - Gain after trim, 10.6 and 10.8 MHz tones
      - -4 to 4 dB
-     - -1.93 to 2.98 dB
+     - -2.42 to 3.06 dB
      - extracted
      - trim, all three
    * - Gain at 10.7 MHz from power-up at code 23
      - -3 to 3 dB
-     - 0.88 dB
+     - 0.49 dB
      - extracted
      - tone, tt
    * - IM3, tones at 10.6 and 10.8 MHz, 100 mVpp each
      - at most -32 dBc
-     - -41.6 to -41.0 dBc
+     - -41.6 to -40.8 dBc
      - extracted
      - trim, all three
    * - Attenuation at 12.7 MHz below the centre, after trim
      - at least 18 dB (stretch)
-     - 16.7 to 21.5 dB, missed at ss_cold
+     - 17.4 to 22.0 dB, missed at ss_cold
      - model
      - model, all three
    * - Input-referred noise, 9.7 to 11.7 MHz, at 85 C
      - at most 300 uVrms (stretch)
-     - 1053 uVrms, missed
+     - 1063 uVrms, missed
      - extracted, .noise estimate
      - noise, tt at 85 C
    * - Supply rejection of 10.7 MHz ripple through 1 ohm and 3 nH, worst of
@@ -164,12 +168,12 @@ value over the three.
      - psrr, tt
    * - Output offset over 20 mismatch samples
      -
-     - 46.0 mV worst, 17.0 mV rms
+     - 46.0 mV worst, 17.0 mV rms (before the mode cells)
      - extracted
      - psrr, tt
    * - Supply current
      - at most 2.0 mA
-     - 1.327 mA
+     - 1.341 mA
      - extracted
      - tone, tt
    * - Phase margin of each CMFB loop, codes 0 and 63
@@ -184,35 +188,35 @@ value over the three.
      - tone, all three
    * - Trim range, centre rise from code 23 to code 0
      - at least 30%
-     - 42.7 to 46.7%
+     - 43.4 to 46.3%
      - extracted
      - range, all three
    * - Trim range, centre fall from code 23 to code 63
      - at least 30%
-     - 34.7 to 35.8%
+     - 34.5 to 35.7%
      - extracted
      - range, all three
    * - Bandwidth after trim, ss at 1.71 V and 85 C, resistors and capacitors
        high
      - 0.7 to 1.0 MHz
-     - 0.797 MHz
+     - 0.794 MHz
      - extracted
      - bandwidth
    * - Bandwidth after trim, ff at 1.89 V and -40 C, resistors and
        capacitors low
      - 0.7 to 1.0 MHz
-     - 0.834 MHz
+     - 0.831 MHz
      - extracted
      - bandwidth
    * - Centre frequency at code 23, model against transistors
      - within 1%
-     - 0.03 to 0.12%
+     - 0.11 to 0.18%
      - model
      - model, all three
    * - Share of 1000 model dies a corner whose searched code meets the
        centre-frequency row
      - at least 95%
-     - 99.1 to 99.6%
+     - 99.0 to 99.3%
      - model
      - model, all three
 
@@ -376,6 +380,89 @@ The centre falls by about 0.07% per kelvin below 27 C and rises by about
 row, and one trimmed to the high end keeps about 0.6% to the upper edge, so
 the baseband should trim again when the die has cooled by more than 8 K or
 warmed by more than 20 K since the last trim.
+
+Sixth-order mode
+----------------
+
+With ORDER6 high a third biquad follows biquad 2 and drives the outputs
+through the output multiplexer, damping is added across node A of every
+biquad, and the same trim code sets all six integrating nodes. With ORDER6
+low the third biquad draws no current and its nodes are parked at the level
+of VCM. ORDER6 is a static pin. After it changes, the baseband should wait 10 us
+and trim again, because the two modes centre at different codes. The trim procedure and its
+threshold are the same in both modes.
+
+.. image:: modes_response.png
+   :alt: response in both modes at code 23, tt
+
+The plot is the ac6 bench at code 23 and tt (`make sim`). The figures below
+are from the sign-off run of signoff/begif6.toml, whose rows are the
+project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 12 22
+
+   * - Parameter
+     - Limit
+     - Value
+     - Source
+     - Bench, corner
+   * - Centre frequency after trim
+     - 10.5395 to 10.8605 MHz
+     - 10.682 to 10.729 MHz
+     - extracted
+     - trim6, all three
+   * - -3 dB bandwidth after trim
+     - 0.7 to 1.0 MHz
+     - 0.733 to 0.959 MHz
+     - extracted
+     - trim6, all three
+   * - Attenuation at 12.7 MHz against the peak, after trim
+     - at least 22 dB
+     - 20.44 dB (missed) to 26.06 dB
+     - extracted
+     - trim6, ss_cold to ff_hot
+   * - IM3, 10.6 and 10.8 MHz at 100 mVpp each
+     - at most -32 dBc
+     - -42.0 dBc
+     - extracted
+     - trim6, tt
+   * - Gain after trim, 10.6 and 10.8 MHz tones
+     - -4 to 4 dB
+     - -3.58 to 2.93 dB
+     - extracted
+     - trim6, all three
+   * - Peak gain at code 23
+     - -1 to 1 dB
+     - 0.71 dB
+     - extracted
+     - ac6, tt
+   * - Supply current
+     - at most 3.0 mA
+     - 2.022 mA
+     - extracted
+     - mode6, tt
+   * - Common mode 10 us after each ORDER6 edge
+     - at most 50 mV
+     - 34.4 mV
+     - extracted
+     - mode6, ff_hot
+   * - CMFB phase margin, six loops at codes 0 and 63
+     - at least 50 deg
+     - 69.9 deg
+     - extracted
+     - cmfb6, ff_hot
+   * - Input-referred noise, 9.7 to 11.7 MHz, a .noise estimate
+     - at most 300 uVrms (stretch)
+     - 1219 uVrms
+     - extracted
+     - noise6, tt at 85 C
+
+The attenuation at ss_cold misses the row, because the bandwidth there is
+the widest of the three corners. The supply rejection of the sixth-order
+mode is not in this table, because it runs outside the sign-off run (see
+the README).
 
 Model
 -----

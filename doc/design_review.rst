@@ -12,8 +12,8 @@ the unit, and U-5 to U-9 from a review of the changed bias and CMFB cells
 before the CMFB was redrawn. That review had the specification, the plan
 and the proposed netlists only, and worked its cases on a one-node deck of
 its own. T-1 to T-5 come from a review of the plan for the third cut, the
-sixth-order mode and the tuning loop. T-1, T-2, T-4 and T-5 concern parts
-that are not built yet, and their covering runs are named for when they are.
+sixth-order mode and the tuning loop. T-1 and T-2 concern the tuning loop,
+which is not built yet, and their covering runs are named for when it is.
 T3-1 to T3-4 come from a review of the third cut itself (longer PMOS
 output cascodes, the lower VBPC with its narrower clamp, and the shorter
 damping resistor), given with the specification, the plan and the proposed
@@ -21,8 +21,12 @@ netlists to one reviewer, who worked its cases on the schematic. Its
 findings came back after the unit had been drawn and the sign-off run made.
 Q-1 to Q-4 come from a review of a capacitor bank without its series poly,
 which was not adopted, and P-1 to P-5 from a review of the larger VBPC
-bypass in the bias block, which was. Each reviewer had the specification,
-the plan and the proposed netlist, and worked its cases on decks of its own.
+bypass in the bias block, which was. S-1 to S-7 come from a review of the
+cells of the sixth-order mode (mode cell, transmission gate, switched
+damping, the third biquad with its multiplexer and parking), which came back
+after the first fix of S-1 had gone into the cells. Each reviewer had the
+specification, the plan and the proposed netlist, and worked its cases on
+decks of its own.
 
 .. list-table::
    :header-rows: 1
@@ -349,8 +353,10 @@ the plan and the proposed netlist, and worked its cases on decks of its own.
        to 0.76 MHz.
      - Every switch that sits at VCM is a transmission gate with a
        pfet_01v8_lvt.
-     - Not built. The operating-point check of each switch at ss_cold and
-       the bandwidth row of the sixth-order configuration will cover it.
+     - switch_resistance row of signoff/begif6.toml (switches bench, a gate
+       with both sides at VCM reads 3.78 kohm at ss_cold, 2.54 at tt and
+       1.21 at ff_hot) and the bandwidth row of the same configuration
+       (trim6 bench).
    * - T-5
      - medium
      - Three biquads draw about 1.95 mA and an always-biased calibration
@@ -359,8 +365,9 @@ the plan and the proposed netlist, and worked its cases on decks of its own.
      - The sixth-order mode gets its own current row of 3.0 mA, the
        fourth-order filter keeps 2.0 mA, and the calibration circuits are
        idle outside a calibration.
-     - supply_current row at tt for the fourth-order filter (tone bench).
-       The sixth-order current row will cover the rest.
+     - supply_current row at tt for the fourth-order filter (tone bench)
+       and supply_current of signoff/begif6.toml (mode6 bench, 2.02 mA at
+       tt with ORDER6 high). The calibration circuits are not built yet.
    * - T3-1
      - high
      - The longer cascodes add 11 mrad a unit when cold and 15 to 16 mrad
@@ -484,3 +491,61 @@ the plan and the proposed netlist, and worked its cases on decks of its own.
        by 2,904 um2 of capacitor.
      - None.
      - tone bench; supply_current row.
+   * - S-1
+     - high
+     - The parking gates hang 16 to 25 pF of biquad 3's nodes on the
+       229 kohm VCM filter, so from power-up at tt VCM reads 0.778 V at
+       8 us against 0.984 V at its operating point (a deck of the
+       reviewer's own). The tone bench at tt read -4.67 dB from power-up.
+     - The nodes park at a level of their own, a copy of the VCM replica in
+       the mode cell. The reviewer's other choice, parking at VSS, left the
+       output common mode to start from 0 V and overshoot to 1.24 V when
+       the mode turns on.
+     - function_typical and startup rows (tone bench, fourth order);
+       mode_change row of signoff/begif6.toml (mode6 bench).
+   * - S-2
+     - medium
+     - At ff, 1.89 V, 85 C the idle units of biquad 3 leak about 30 uA
+       through their lvt PMOS copies at zero gate drive. Through gates
+       parked on VCM, 0.7 uA of it lifted VCM to 1.146 V and the
+       fourth-order bandwidth to 1.24 MHz in the reviewer's deck.
+     - The separate parking level of S-1 takes the leak, so VCM no longer
+       moves. The leak itself stays: the parked nodes sit 34 mV from VCM
+       at ff_hot, and switching VBPC of biquad 3 to cut it was not tried.
+     - bandwidth row at ff_hot (trim bench, fourth order); mode_change row
+       of signoff/begif6.toml at ff_hot.
+   * - S-3
+     - low
+     - A gate with both sides at VCM reads 4.06 kohm at ss, 1.71 V, -40 C,
+       so the cell's comment of under 3 kohm at every corner was wrong. The
+       output multiplexer lags 17.6 mrad at 10.7 MHz there.
+     - The comment was corrected. The sizes hold.
+     - switch_resistance row of signoff/begif6.toml (switches bench).
+   * - S-4
+     - low
+     - In fourth order node A of biquad 2 carries 64 fF and 0.53 uS a side
+       more (damping stub, multiplexer and biquad 3's idle input units),
+       which moves the centre by -0.73%.
+     - None needed, trim takes it up. The model now carries the mode
+       elements in both modes, measured by its own AC deck.
+     - trim bench (centre row) and model bench (model_agreement row).
+   * - S-5
+     - low
+     - By hand the damping split gives Q of 7.16, 7.16 and 4.84, a
+       bandwidth of 0.846 MHz and 22.8 dB at 12.7 MHz at the centre,
+       against the plan's equal Q of 6.35 with 0.859 MHz and 22.9 dB.
+     - None needed. The mode table in the README gives the split.
+     - bandwidth and attenuation rows of signoff/begif6.toml (trim6).
+   * - S-6
+     - low
+     - From fourth to sixth order VBN dips 120 mV as biquad 3's tail gates
+       share its charge and recovers in 0.12 us, and every common mode is
+       within 1 mV by 2.3 us.
+     - None needed.
+     - mode_change row of signoff/begif6.toml (mode6 bench).
+   * - S-7
+     - low
+     - Not run by the reviewer: fourth-order IM3 with biquad 3's idle input
+       units, whose sources float, on node A of biquad 2.
+     - None needed.
+     - im3 row of signoff/begif.toml (trim bench at all three corners).

@@ -638,3 +638,23 @@ cell now makes a separate parking level, a copy of the VCM replica of the
 bias (two 6.7 uA branches, without the ceiling clamp), and the parking gates
 take that. The tone bench at tt then read +0.49 dB, 1.341 mA and a
 common mode of 1.38 mV 10 us after the ramp.
+
+Sixth-order attenuation short at ss_cold
+----------------------------------------
+
+The sixth-order mode trims to 20.44 dB of attenuation at 12.7 MHz at
+ss_cold, against the 22 dB of its row, while tt reads 23.76 dB and ff_hot
+26.06 dB (trim6 bench in the sign-off run of signoff/begif6.toml). The
+trimmed bandwidth is 0.96 MHz at ss_cold and 0.73 MHz at ff_hot, so the
+cascade's 1/Q spreads by the same ratio as the fourth-order filter's, and
+the attenuation follows the bandwidth. Three attempts were made on an
+earlier cut of the mode, whose runs were not kept. With equal damping on
+all three biquads (3.9 and 8.9 uS) ss_cold read 18.5 to 18.7 dB with 1.03
+to 1.04 MHz of bandwidth. A scan of both damping values on the model over
+the three corners found only points that missed either the attenuation at
+ss_cold (19 to 20 dB) or the bandwidth at ff_hot. A grid over both values
+with one or two input units on biquad 3 found no point that met every row.
+The present split (1.75 uS switched on biquads 1 and 2, 9.6 uS fixed on
+biquad 3 with two input units) came out of that grid. The lever is
+the unit's own spread of 1/Q over the corners ("Q spread with the longer
+cascodes"), so the row stays in signoff/pending.

@@ -5,6 +5,8 @@ differential fourth-order gm-C bandpass filter at 10.7 MHz with a -3 dB
 bandwidth near 0.86 MHz and 0 dB of gain at the centre. Two synchronously
 tuned biquads of Q = 8 are cascaded. The digital baseband trims the centre at
 power-up with a 6-bit capacitor code that all four integrating nodes share.
+A static pin, ORDER6, switches in a third biquad for a sixth-order filter
+of the same centre and bandwidth with more attenuation outside the band.
 The circuits are hand-written SPICE on the kit's 1.8 V devices. One
 integrator (eight unit transconductors, its CMFB amplifier and its trim bank)
 is drawn in Magic from the kit's device generators, extracted, and used for
@@ -126,7 +128,9 @@ and wiring of the biquads from their schematics, in the sign-off run
 `signoff run signoff/begif.toml` that `bash .ci/run` makes on a clean clone,
 at the locked corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res and
 cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). Where a row holds
-at every corner the worst corner is given. signoff's own table calls these
+at every corner the worst corner is given. The figures are from the run in
+the `.ci/run` of a clean clone of revision 4f18be5, the first with the mode
+cells, whose netlists this revision keeps. signoff's own table calls these
 figures "on the schematic", because bias, Gin, Gq and the biquad wiring stay
 schematic in signoff/begif.toml, but its netlist holds the flat extracted
 integrator with its 1455 wiring capacitors, so they are marked extracted
@@ -134,48 +138,51 @@ here. Model figures come from the model bench of the same run.
 
 | Row | Specification's limit | Result | Source | Bench, corner |
 |---|---|---|---|---|
-| Centre frequency after trim | 10.5395 to 10.8605 MHz | 10.634 to 10.716 MHz | extracted | trim, all three |
-| -3 dB bandwidth after trim | 0.7 to 1.0 MHz | 0.715 to 0.970 MHz | extracted | trim, all three |
-| IM3, 10.6 and 10.8 MHz at 100 mVpp each | at most -32 dBc | -41.0 dBc | extracted | trim, tt |
-| Gain after trim (function) | -4 to 4 dB | -1.93 to 2.98 dB | extracted | trim, all three |
+| Centre frequency after trim | 10.5395 to 10.8605 MHz | 10.633 to 10.688 MHz | extracted | trim, all three |
+| -3 dB bandwidth after trim | 0.7 to 1.0 MHz | 0.720 to 0.973 MHz | extracted | trim, all three |
+| IM3, 10.6 and 10.8 MHz at 100 mVpp each | at most -32 dBc | -40.8 dBc | extracted | trim, tt |
+| Gain after trim (function) | -4 to 4 dB | -2.42 to 3.06 dB | extracted | trim, all three |
 | CMFB phase margin, 4 loops at codes 0 and 63 | at least 50 deg | 71.4 deg | extracted | cmfb, ff_hot |
-| Supply rejection, worst of 20 mismatch samples | at least 30 dB | 32.5 dB | extracted | psrr, tt sample 14 |
-| Supply current | at most 2.0 mA | 1.327 mA | extracted | tone, tt |
-| Gain at 10.7 MHz from power-up, code 23 (function_typical) | -3 to 3 dB | 0.88 dB | extracted | tone, tt |
+| Supply rejection, worst of 20 mismatch samples | at least 30 dB | 32.5 dB | extracted | psrr, tt sample 17 |
+| Supply current | at most 2.0 mA | 1.341 mA | extracted | tone, tt |
+| Gain at 10.7 MHz from power-up, code 23 (function_typical) | -3 to 3 dB | 0.49 dB | extracted | tone, tt |
 | Common mode 10 us after the supply ramp (startup) | at most 50 mV | 5.6 mV | extracted | tone, ss_cold |
-| Trim range up, code 23 to 0 | at least 30% | 42.7% | extracted | range, ff_hot |
-| Trim range down, code 23 to 63 | at least 30% | 34.7% | extracted | range, ff_hot |
-| Bandwidth after trim, slow and hot crossing (project row) | 0.7 to 1.0 MHz | 0.797 MHz | extracted | bandwidth, ss_cold at 85 C |
-| Bandwidth after trim, fast and cold crossing (project row) | 0.7 to 1.0 MHz | 0.834 MHz | extracted | bandwidth, ff_hot at -40 C |
-| Input-referred noise, 9.7 to 11.7 MHz, a .noise estimate (stretch) | at most 300 uVrms | 1053 uVrms, missed | extracted | noise, tt at 85 C |
+| Trim range up, code 23 to 0 | at least 30% | 43.4% | extracted | range, ff_hot |
+| Trim range down, code 23 to 63 | at least 30% | 34.5% | extracted | range, ff_hot |
+| Bandwidth after trim, slow and hot crossing (project row) | 0.7 to 1.0 MHz | 0.794 MHz | extracted | bandwidth, ss_cold at 85 C |
+| Bandwidth after trim, fast and cold crossing (project row) | 0.7 to 1.0 MHz | 0.831 MHz | extracted | bandwidth, ff_hot at -40 C |
+| Input-referred noise, 9.7 to 11.7 MHz, a .noise estimate (stretch) | at most 300 uVrms | 1063 uVrms, missed | extracted | noise, tt at 85 C |
 | CMFB phase margin of the drawn integrator alone, codes 0 and 63 | at least 50 deg | 70.8 deg | extracted | loop (signoff/integrator.toml), ff_hot |
 | DRC (KLayout deck and Magic) and LVS of the drawn integrator | zero errors, match | 0 errors, matched | layout | signoff/integrator.toml |
-| Model centre at code 23 against the transistors (model_agreement) | at most 1% | 0.03 to 0.12% | model | model, all three |
-| Model dies whose searched code meets the centre row (trim_yield) | at least 95% | 99.1 to 99.6% | model | model, all three |
-| Attenuation at 12.7 MHz below the centre, after trim (stretch) | at least 18 dB | 16.7 dB at ss_cold, missed; 20.5 at tt, 21.5 at ff_hot | model | model, all three |
+| Model centre at code 23 against the transistors (model_agreement) | at most 1% | 0.11 to 0.18% | model | model, all three |
+| Model dies whose searched code meets the centre row (trim_yield) | at least 95% | 99.0 to 99.3% | model | model, all three |
+| Attenuation at 12.7 MHz below the centre, after trim (stretch) | at least 18 dB | 17.4 dB at ss_cold, missed; 20.2 at tt, 22.0 at ff_hot | model | model, all three |
 
 The datasheet, `doc/datasheet.rst`, gives the same figures as a reference
 for integrators, with the trim procedure, the trim yield over model dies and
 the drift after trim.
 
-The trim bench searched code 23 at tt (untrimmed centre 10.634 MHz),
-code 4 at ss_cold (7.891 MHz untrimmed) and code 43 at ff_hot
-(13.578 MHz untrimmed), each by six two-tone transients on the extracted
-integrator. The supply rejection of every sample of that run, in dB, is
-34.55, 41.61, 37.32, 42.44, 37.45, 43.29, 34.24, 40.18, 42.44, 36.65, 44.55,
-38.73, 46.84, 32.52, 34.83, 44.55, 37.99, 35.84, 35.60 and 41.98 for samples
-1 to 20 (median 38.36 dB). With two VBPC capacitors in place of eight the
-third cut read a worst of 31.77 dB and a median of 39.05 dB, and the second
-cut 24.83 dB and 35.22 dB. Every change of the netlist redraws the samples,
-because the kit's MIM model draws a mismatch value for every capacitor, so
-the lists compare as distributions, not sample by sample.
+The trim bench searched code 22 at tt (untrimmed centre 10.568 MHz),
+code 4 at ss_cold (7.846 MHz untrimmed) and code 43 at ff_hot
+(13.489 MHz untrimmed), each by two-tone transients on the extracted
+integrator, three trials at a time (`begif/search.py`, `search_ahead`: each
+trial with both trials that can follow it, the same decisions as the
+search one trial at a time). The supply rejection of every sample of that
+run, in dB, is 37.58, 53.99, 34.10, 39.61, 41.31, 39.41, 47.82, 41.70,
+41.45, 35.17, 37.20, 35.06, 41.45, 35.08, 37.41, 39.75, 32.46, 34.57, 45.58
+and 39.35 for samples 1 to 20 (median 39.38 dB). Before the mode cells the
+same draw read 32.52 dB at the worst (sample 14) and a median of 38.36 dB.
+Every change of the netlist redraws the samples, because the kit's MIM
+model draws a mismatch value for every capacitor, so the lists compare as
+distributions, not sample by sample.
 
 `make mismatch` runs the same bench over 60 samples of seed 1070
 (`signoff sim signoff/begif.toml psrr --corner tt --samples 60 --seed 1070`,
-then `python3 -m begif.mismatch build/mismatch/spec/values.csv`). On this
-revision it reads a worst of 29.04 dB (sample 8), a median of 38.08 dB, and
+then `python3 -m begif.mismatch build/mismatch/spec/values.csv`). On the
+revision before the mode cells (3546a9b) it read a worst of 29.04 dB (sample 8), a median of 38.08 dB, and
 1 sample under 30 dB, so the target of 30 dB at the worst of that set is
-missed and stands in `signoff/pending`. The next worst samples read 30.09,
+missed and stands in `signoff/pending`. It was not rerun with the mode
+cells. The next worst samples read 30.09,
 30.91 and 31.38 dB, and 4 samples fall under 33 dB. With two VBPC
 capacitors the set read 27.71 dB, 37.54 dB and 6 samples under 33 dB, and
 the second cut 27.17 dB, 36.82 dB and 5 samples under 30 dB.
@@ -184,7 +191,10 @@ the second cut 27.17 dB, 36.82 dB and 5 samples under 30 dB.
 
 The range bench at code 23, run with `signoff sim signoff/begif.toml range`
 with and without `--schematic` (the schematic has no wire loads inside the
-integrator, because extraction supplies them):
+integrator, because extraction supplies them), on the revision before the
+mode cells. The mode cells lower the extracted centre at code 23 further,
+to 10.568, 7.846 and 13.489 MHz in the sign-off run above (trim bench), and
+the trimmed code at tt to 22:
 
 | Corner | Schematic f0 (MHz) | Extracted f0 (MHz) | Shift | Trimmed code, extracted |
 |---|---|---|---|---|
@@ -278,7 +288,7 @@ other row is met. The second cut read 0.986 MHz at sf, 1.89 V, -40 C, and
 
 The AC response above is generated by `make sim` (ac bench, extracted
 integrator, and begif/plot.py) and committed with them. It reads a centre of
-10.634 MHz, 0.792 MHz of bandwidth and 1.26 dB at code 23.
+10.568 MHz, 0.791 MHz of bandwidth and 1.15 dB at code 23.
 
 ## Model
 
@@ -303,42 +313,43 @@ corner (exact comparisons) and on 1000 generated dies (`begif/dies.py`, seed
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Centre at code 23, model (MHz) | 10.624 | 7.881 | 13.574 |
-| Centre at code 23, transistors (MHz) | 10.634 | 7.891 | 13.578 |
-| f0_error_pct | 0.091 | 0.116 | 0.029 |
-| Searched code, model / trim bench on transistors | 23 / 23 | 4 / 4 | 43 / 43 |
-| Centre after trim, model (MHz) | 10.624 | 10.721 | 10.709 |
-| Bandwidth after trim, model (MHz) | 0.792 | 0.972 | 0.715 |
-| Attenuation at 12.7 MHz, model (dB) | 20.5 | 16.7 | 21.5 |
-| IM3 after trim, model / transistors (dBc) | -45.3 / -41.0 | -49.1 / -41.4 | -42.2 / -41.6 |
-| Input-referred noise, model at the corner (uVrms, .noise estimate) | 1027 | 1147 | 946 |
-| hit_pct, 1000 mismatch dies | 99.6 | 99.1 | 99.4 |
-| Error at code 23 over the dies, worst / spread (%) | -6.7 / 2.0 | -30.8 / 1.5 | +36.8 / 2.6 |
-| Error after trim over the dies, worst / spread (%) | -1.83 / 0.47 | -2.19 / 0.59 | -2.41 / 0.38 |
+| Centre at code 23, model (MHz) | 10.551 | 7.832 | 13.474 |
+| Centre at code 23, transistors (MHz) | 10.568 | 7.846 | 13.489 |
+| f0_error_pct | 0.154 | 0.181 | 0.114 |
+| Searched code, model / trim bench on transistors | 22 / 22 | 4 / 4 | 43 / 43 |
+| Centre after trim, model (MHz) | 10.677 | 10.630 | 10.646 |
+| Bandwidth after trim, model (MHz) | 0.791 | 0.969 | 0.715 |
+| Attenuation at 12.7 MHz, model (dB) | 20.2 | 17.4 | 22.0 |
+| IM3 after trim, model / transistors (dBc) | -45.1 / -40.8 | -49.3 / -41.2 | -42.0 / -41.6 |
+| Input-referred noise, model at the corner (uVrms, .noise estimate) | 1027 | 1154 | 950 |
+| hit_pct, 1000 mismatch dies | 99.2 | 99.0 | 99.3 |
+| Error at code 23 over the dies, worst / spread (%) | -7.3 / 2.0 | -31.2 / 1.5 | +36.5 / 2.6 |
+| Error after trim over the dies, worst / spread (%) | -2.47 / 0.48 | -2.99 / 0.61 | -2.62 / 0.37 |
 
 A die moves the gm of each of its four integrators by its own normal draw of
 3.82%, twice the 1.91% spread of the centre that the first cut showed over
 the 20 mismatch samples of the psrr bench (1.15% on the second cut), and each
 comparison of the search is off by up to 0.1 dB.
-Every miss (4 at tt, 9 at ss_cold and 6 at ff_hot) lies below the row and is
+Every miss (8 at tt, 10 at ss_cold and 7 at ff_hot) lies below the row and is
 listed in the bench log with its draws, its code and its centre before and
 after trim. About tt a second set of dies spreads gm by 0.82 to 1.18 and
 capacitance by 0.885 to 1.115, a centre of 0.74 to 1.33 times typical, which
 covers the three corners and the slow-hot and fast-cold crossings.
-hit_global_pct reads 98.6%, and 3 of its 14 misses sit at code 15, where the
-bank's step to code 16 is 1.55 units because its small bits carry the fixed
-parasitic of their pull-down. One of those (die 650) lands above the row, at
-10.865 MHz. The output offset, which trim does not change, reads 46.0 mV at
-worst and 17.0 mV rms over the 20 mismatch samples of the psrr bench.
+hit_global_pct reads 99.1%, with 9 misses and the worst die 2.79% under
+10.7 MHz after trim. On the revision before the mode cells 3 of its misses
+sat at code 15, where the bank's step to code 16 is 1.55 units because its
+small bits carry the fixed parasitic of their pull-down. On that revision
+the output offset, which trim does not change, read 46.0 mV at worst and
+17.0 mV rms over the 20 mismatch samples of the psrr bench.
 
-The model's IM3 comes from the static gm curve alone and reads up to 7.3 dB
+The model's IM3 comes from the static gm curve alone and reads up to 8.1 dB
 better than the transistors at ss_cold, so the IM3 row stays judged on the
-transistors. At 85 C (tt, `make drift`) the model's noise reads 1053 uVrms,
-against 1053 from .noise on the whole filter.
+transistors. At 85 C (tt, `make drift`, before the mode cells) the model's
+noise read 1053 uVrms, against 1053 from .noise on the whole filter.
 
 A die trimmed at 27 C to code 23 reads 10.624 MHz on the model, 10.132 MHz
 at -40 C and 10.783 MHz at 85 C (`make drift`, model and codes benches at tt
-at both temperatures). The transistors at code 23 read 10.634, 10.143 and
+at both temperatures, on the revision before the mode cells). The transistors at code 23 read 10.634, 10.143 and
 10.789 MHz, -4.62% and +1.46%, against -3.49% and +0.31% on the second cut.
 The cause is traced in `doc/failures.rst`: the copy chain of the unit loses
 gain at cold, and the lower VBPC of each cut gives it less room. The
@@ -351,10 +362,11 @@ The planted fault tests/faults/bank_bits_swapped.patch swaps the switches of
 bank bits 4 and 5 in the schematic and the drawing, so the bank is no longer
 monotonic. The search then misses every die that needs 32 to 47 units of the
 binary bank. The sign-off run's faults check applies the patch, rebuilds the
-layout and reruns the model bench: hit_pct falls to 4% at ff_hot, whose
-dies need about 44 units, while model_agreement still reads 0.01% there, so
-the fault is caught by trim_yield. The dies at tt (about 23 units) and
-ss_cold (about 4) keep 99.4 and 99.6%.
+layout and reruns the model bench: in the sign-off run of revision 4f18be5
+hit_pct falls to 0.4% at ff_hot, whose dies need about 44 units, while
+model_agreement still reads 0.04% there, so the fault is caught by
+trim_yield. The dies at tt (about 22 units) and ss_cold (about 4) keep 99.2
+and 99.0%.
 
 ## Trim
 
@@ -374,13 +386,94 @@ damping resistor at 251 kohm, which carries no common-mode current). The
 baseband should wait at least 1 us after changing the code before it
 compares the two tones.
 
+## Sixth-order mode
+
+With ORDER6 high a third biquad, built from the same cells, follows
+biquad 2, and the output multiplexer takes node A of biquad 3 in place of
+node A of biquad 2. The same 6-bit code trims all six integrating nodes.
+Extra damping goes across node A of every biquad so that the cascade keeps
+a bandwidth near 0.8 MHz. Biquads 1 and 2 take a switched damping cell
+each, and biquad 3, which is on only in this mode, a fixed poly resistor
+and a second input unit to take back the gain that its lower Q costs. With
+ORDER6 low the mode cell pulls the tail bias of biquad 3 (VBN3) to VSS and
+its correction nets to VDD, so its units draw no current, and four
+transmission gates park its nodes at a level of their own, a copy of the
+VCM replica. The nodes are not parked on VCM itself, because their
+capacitance behind the VCM filter held VCM low for several microseconds
+after power-up (`doc/failures.rst`, "VCM held low by the parked third
+biquad"). Every switch at VCM is a transmission gate with a
+pfet_01v8_lvt, because the nfet alone has less drive than its threshold at
+ss_cold.
+
+| Quantity | Fourth order (ORDER6 low) | Sixth order (ORDER6 high) |
+|---|---|---|
+| Biquads in the path | 1, 2 | 1, 2, 3 |
+| Damping added on node A | none | 1.75 uS switched on biquads 1 and 2, 9.6 uS fixed on biquad 3 |
+| Input units of the last biquad | 1 | 2 |
+| Q of each biquad, by hand from 1/Q = 0.125 at 120 uS | 8, 8 | 7.16, 7.16, 4.84 |
+| Supply current at tt (mode6 bench) | 1.341 mA | 2.022 mA |
+
+The rows of the sixth-order mode are the project's own, in
+`signoff/begif6.limits.toml`, and `signoff run signoff/begif6.toml` judges
+them at the same three corners with the extracted integrator. The figures
+below are from that configuration's run in a clean clone's `.ci/run`
+(revision 4f18be5, whose netlists this revision keeps).
+
+| Row, bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Searched code, trim6 | | 22 | 4 | 43 |
+| Centre after trim (MHz), trim6 | 10.5395 to 10.8605 | 10.729 | 10.682 | 10.685 |
+| -3 dB bandwidth after trim (MHz), trim6 | 0.7 to 1.0 | 0.802 | 0.959 | 0.733 |
+| Attenuation at 12.7 MHz (dB), trim6 | at least 22 | 23.76 | **20.44, missed** | 26.06 |
+| IM3 (dBc), trim6 | at most -32 | -42.0 | -42.9 | -42.7 |
+| Gain after trim (dB), trim6 | -4 to 4 | 0.79 | -3.58 | 2.93 |
+| Peak gain at code 23 (dB), ac6 | -1 to 1 | 0.71 | | |
+| Worst CMFB phase margin of six loops at codes 0 and 63 (deg), cmfb6 | at least 50 | 72.2 | 78.0 | 69.9 |
+| Supply current, ORDER6 high / low (mA), mode6 | at most 3.0 at tt | 2.022 / 1.341 | 1.502 / 0.997 | 2.548 / 1.713 |
+| Worst common mode 10 us after each ORDER6 edge (mV), mode6 | at most 50 | 12.98 | 8.07 | 34.40 |
+| Gate on-resistance at VCM (kohm), switches | at most 5 | 2.54 | 3.78 | 1.21 |
+| Model centre at code 23 against the transistors (%), model6 | at most 1 | 0.150 | 0.180 | 0.123 |
+| Model dies meeting the centre row after the search (%), model6 | at least 95 | 100 | 100 | 100 |
+
+The attenuation at ss_cold misses, because the trimmed bandwidth there is
+0.96 MHz against 0.73 MHz at ff_hot. The spread of 1/Q over the corners
+comes from the unit (`doc/failures.rst`, "Q spread with the longer
+cascodes"), and no pair of damping values meets both the attenuation at
+ss_cold and the bandwidth at ff_hot, so the row stands in `signoff/pending`.
+In the mode6 bench the common mode is read on every node, the parked ones
+included, 10 us after ORDER6 rises at 0.5 us and after it falls at 11 us.
+The parked nodes sit 34 mV from VCM at ff_hot, where the idle units of
+biquad 3 leak about 30 uA through their lvt PMOS copies into the parking
+level. The amplitude search on the pins keeps the same threshold in both
+modes. Input-referred noise (noise6, a .noise estimate at tt and 85 C, a
+stretch row like the fourth-order one) reads 1219 uVrms, against 300.
+
+![Both modes at code 23, tt](doc/modes_response.png)
+
+The plot above is written by `make sim` (ac6 bench: the fourth-order AC run,
+then `alterparam order6=1` and the sixth-order run from its own operating
+point). At code 23 and tt it reads 10.568 MHz, 0.791 MHz and +1.15 dB in
+fourth order and 10.609 MHz, 0.798 MHz and +0.71 dB in sixth order.
+
+Supply rejection in the sixth-order mode is judged over 20 mismatch samples
+at tt by `make mismatch6` (benches/mismatch6.toml), outside CI, because the
+20 samples of three biquads took about an hour of processor time.
+MISMATCH6
+
+The planted fault tests/faults/damping_switch_inverted.patch puts the
+damping switches of biquads 1 and 2 on the mode lines in the wrong order.
+The faults check of signoff/begif6.toml applies it and reruns the ac6 bench,
+whose function_typical row reads 2.93 dB against at most 1 dB (the
+fourth-order response of the patched filter reads -1.05 dB and 0.899 MHz in
+the same run).
+
 ## Running it
 
 Two commands on a fresh machine, from the project's root:
 
 ```
-make sim     # the whole filter at typical: power-up tone run, then the AC response, plotted to doc/ac_response.png
-make test    # the unit tests, the layout from its scripts, then the whole sign-off run of both configurations
+make sim     # the whole filter at typical: power-up tone run, the AC response and both modes, plotted to doc/ac_response.png and doc/modes_response.png
+make test    # the unit tests, the layout from its scripts, then the whole sign-off run of all three configurations
 ```
 
 Both build the layout first (`make layout`, a few seconds), because every
@@ -391,7 +484,8 @@ cold at 1.89 V, and the passive corners against the transistor ones);
 `signoff sim benches/skewed.toml tone` runs the power-up tone at the skewed
 process corners (`... trim` the trimmed filter there), `make drift` reads
 the model and the transistors at -40 and 85 C, `make mismatch` reads supply
-rejection over 60 mismatch samples of seed 1070 (below), and
+rejection over 60 mismatch samples of seed 1070 (below), `make mismatch6`
+reads it in the sixth-order mode over the 20 samples of its row, and
 `make datasheet-plots` redraws the datasheet's plots after a whole sign-off
 run. None of these is part of CI.
 
@@ -400,8 +494,14 @@ with numpy, scipy, pytest and matplotlib (`.ci/run` installs the Python
 packages and make), KLayout's Python module in `$PYTHON_EXE` for the layout
 picture, and the sign-off command `signoff`. `signoff run signoff/begif.toml`
 runs every bench at the corners of `signoff/begif.limits.toml` and holds each
-figure to the specification, and `signoff run signoff/integrator.toml` signs
+figure to the specification, `signoff run signoff/begif6.toml` does the same
+for the sixth-order mode against the project's own rows in
+`signoff/begif6.limits.toml`, and `signoff run signoff/integrator.toml` signs
 the drawn integrator off on its own (DRC, LVS, extraction and its CMFB loop).
+`make test` runs the two filter configurations side by side, with five and
+three cores for their decks and six ngspice processes shared by their command
+benches (`BEGIF_NGSPICE_SLOTS`), because a whole-filter run takes about
+1.2 GB and more at once exhausted the 23 GB of the machine.
 Only a run whose last line reads SIGNOFF PASS is signed off. While items stand
 in `signoff/pending` the run ends in SIGNOFF OPEN, and the macro is not
 released.
@@ -411,11 +511,18 @@ released.
 `signoff/pending` lists every figure that is not met yet and every part that
 is not built yet, and CI prints it. Every row of the specification is met in
 the sign-off run. The project's own items that stay open are supply
-rejection at the worst of the 60-sample set of `make mismatch` (29.04 dB),
-the trimmed bandwidth at ss, 1.71 V, 85 C with res and cap low (0.658 MHz,
-with 4.82 dB of gain) and at sf, 1.89 V, -40 C (1.028 MHz), and the sixth-order mode
-and the tuning loop of the specification's later version, which are not
-built yet. The ripple current by source, the levers tried and the bandwidth
-spread that the third cut costs are in `doc/failures.rst`, and the design
-review, with the bench that covers each finding, is in
+rejection at the worst of the 60-sample set of `make mismatch` (29.04 dB,
+before the mode cells), the trimmed bandwidth at ss, 1.71 V, 85 C with res
+and cap low (0.658 MHz, with 4.82 dB of gain) and at sf, 1.89 V, -40 C
+(1.028 MHz), the attenuation of the sixth-order mode at ss_cold (20.44 dB
+against 22 dB), and the tuning loop of the specification's later version,
+which is not built yet. The ripple current by source, the levers tried and
+the bandwidth spread that the third cut costs are in `doc/failures.rst`,
+and the design review, with the bench that covers each finding, is in
 `doc/design_review.rst`.
+
+CI runs `make sim` and `make test` on a clean clone. On revision 4f18be5
+it took 80 minutes (4789 s) on the 8 cores of this machine, past the 40
+minutes aimed at, because the trim, cmfb, noise and model benches of both
+configurations run whole-filter transients and sweeps at three corners, and
+memory allows about a dozen whole-filter runs at once.
