@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DRAWN := ota capbank cmfb integrator
 JOBS ?= 4
 
-.PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift mismatch mismatch6
+.PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift mismatch
 
 # whole filter at typical: power-up tone run, the ac response and both modes
 sim: layout
@@ -77,6 +77,3 @@ mismatch: layout
 	-signoff sim $(CONFIG) psrr --corner tt --samples 60 --seed 1070 -j $(JOBS) --out build/mismatch
 	python3 -m begif.mismatch build/mismatch/spec/values.csv
 
-# supply rejection of the sixth-order mode over the 20 mismatch samples of its row
-mismatch6: layout
-	signoff sim benches/mismatch6.toml psrr6 --corner tt --samples 20 -j $(JOBS) --out build/mismatch6

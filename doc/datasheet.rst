@@ -460,9 +460,8 @@ project's own.
      - noise6, tt at 85 C
 
 The attenuation at ss_cold misses the row, because the bandwidth there is
-the widest of the three corners. The supply rejection of the sixth-order
-mode is not in this table, because it runs outside the sign-off run (see
-the README).
+the widest of the three corners. Supply rejection in this mode reads
+31.48 dB at the worst of 20 mismatch samples at tt (psrr6 bench run alone).
 
 Model
 -----

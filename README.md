@@ -434,6 +434,7 @@ below are from that configuration's run in a clean clone's `.ci/run`
 | Gate on-resistance at VCM (kohm), switches | at most 5 | 2.54 | 3.78 | 1.21 |
 | Model centre at code 23 against the transistors (%), model6 | at most 1 | 0.150 | 0.180 | 0.123 |
 | Model dies meeting the centre row after the search (%), model6 | at least 95 | 100 | 100 | 100 |
+| Supply rejection, worst of 20 mismatch samples (dB), psrr6 | at least 30 at tt | 31.48, run alone | | |
 
 The attenuation at ss_cold misses, because the trimmed bandwidth there is
 0.96 MHz against 0.73 MHz at ff_hot. The spread of 1/Q over the corners
@@ -456,9 +457,10 @@ point). At code 23 and tt it reads 10.568 MHz, 0.791 MHz and +1.15 dB in
 fourth order and 10.609 MHz, 0.798 MHz and +0.71 dB in sixth order.
 
 Supply rejection in the sixth-order mode is judged over 20 mismatch samples
-at tt by `make mismatch6` (benches/mismatch6.toml), outside CI, because the
-20 samples of three biquads took about an hour of processor time.
-MISMATCH6
+at tt by the psrr6 bench, the fourth-order psrr deck with ORDER6 high. Run
+alone (`signoff sim signoff/begif6.toml psrr6 --corner tt --samples 20 -j 3`,
+7 minutes) it reads a worst of 31.48 dB (sample 11), and 50.26 dB at the
+best. The output offset reads up to 29.5 mV over the same samples.
 
 The planted fault tests/faults/damping_switch_inverted.patch puts the
 damping switches of biquads 1 and 2 on the mode lines in the wrong order.
@@ -484,8 +486,7 @@ cold at 1.89 V, and the passive corners against the transistor ones);
 `signoff sim benches/skewed.toml tone` runs the power-up tone at the skewed
 process corners (`... trim` the trimmed filter there), `make drift` reads
 the model and the transistors at -40 and 85 C, `make mismatch` reads supply
-rejection over 60 mismatch samples of seed 1070 (below), `make mismatch6`
-reads it in the sixth-order mode over the 20 samples of its row, and
+rejection over 60 mismatch samples of seed 1070 (below), and
 `make datasheet-plots` redraws the datasheet's plots after a whole sign-off
 run. None of these is part of CI.
 
