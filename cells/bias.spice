@@ -26,7 +26,7 @@ xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * the clamp is narrow so that its ceiling stays put under the lower vbpc
 xq2 vss vg vr vr sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* vcm filter, about 0.6 MHz; it feeds only gates
+* vcm filter, about 245 kohm and 1.25 pf (0.5 mhz) at tt; it feeds only gates
 xrv vr vcm vss sky130_fd_pr__res_high_po_0p35 l=205
 xc6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 

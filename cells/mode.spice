@@ -19,7 +19,7 @@ xub vcmfb3 on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * parking level for the nodes of the third biquad, a copy of the vcm
 * replica in the bias without its ceiling clamp. The nodes are not parked
-* on vcm itself: their 20 pf or so would charge through the 225 kohm vcm
+* on vcm itself: their 20 pf or so would charge through the 245 kohm vcm
 * filter and hold vcm, and with it every cmfb reference, low for several
 * microseconds after power-up
 xr1 pq vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

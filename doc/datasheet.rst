@@ -68,8 +68,9 @@ Ports
    * - VCM
      - output
      - common-mode reference for the stage that drives INP and INN; about
-       200 kohm source resistance with 1.25 pF to VSS, so it may drive gates
-       only
+       245 kohm source resistance at tt (226 kohm at ff_hot, 262 kohm at
+       ss_cold; the bias cell alone from its 10 uA reference, AC at 1 kHz,
+       run once outside CI) with 1.25 pF to VSS, so it may drive gates only
 
 Operating conditions
 --------------------
@@ -228,7 +229,10 @@ rows, are missed. Supply rejection meets the specification's 30 dB in the
 worst of 60 samples of another seed, so a die can fall short of it. The
 figures hold at the three corners above and at the crossings named in the
 table. The bandwidth at ss_cold and ff_hot lies 30 and 15 kHz inside the
-row. At the skewed process corners (sf and fs, at 1.71 V and 85 C and at
+row. These are dies without mismatch. Mismatch that tunes the two biquads
+apart widens the band at ss_cold and narrows it at ff_hot, so such a die can
+leave the bandwidth row after trim, with its centre still in its row. At the
+skewed process corners (sf and fs, at 1.71 V and 85 C and at
 1.89 V and -40 C) and at the crossings of passives against transistors at
 the ends of temperature, the trim bench on the extracted integrator (run
 once, outside CI) meets every row except the bandwidth at two of them. It
@@ -276,8 +280,9 @@ comparison a bit:
 
 The result is the largest code whose centre lies at or above 10.609 MHz
 (10.7 MHz less 0.85%). For a die without mismatch the trimmed centre
-therefore lies between -0.85% and about +0.4% of 10.7 MHz, and up to +1.3%
-where the search stops at code 15. The wait after a
+therefore lies between -0.85% and about +0.4% of 10.7 MHz, and up to
+about +1.5%, at or just above the row's upper edge, where the search stops
+at code 15. The wait after a
 code change covers the common-mode step of the bank, which reaches 257 mV
 at ss_cold and settles within 10 mV in 0.31 us (codestep bench, code 0 to
 32). The search of the baseband is begif/search.py, which the trim bench
@@ -379,7 +384,11 @@ The centre falls by about 0.07% per kelvin below 27 C and rises by about
 (10.7 MHz less 0.85%) keeps 0.65% to the lower edge of the centre-frequency
 row, and one trimmed to the high end keeps about 0.6% to the upper edge, so
 the baseband should trim again when the die has cooled by more than 8 K or
-warmed by more than 20 K since the last trim.
+warmed by more than 20 K since the last trim. The 8 K and 20 K hold for a
+trim at 27 C or above, and not for a die whose search stopped at code 15,
+which may sit at the upper edge of the row already (Trim procedure). The
+slopes are those about 27 C and the centre changes faster at cold, so a die
+trimmed below 27 C is trimmed again whenever it has warmed.
 
 Sixth-order mode
 ----------------

@@ -631,7 +631,7 @@ itself in the fourth-order mode. From power-up at tt the tone bench read
 same deck run to 8 us showed why: VCM rose to only 0.14 V at 1 us, 0.65 V at
 5 us and 0.78 V at 8 us, against about 1.0 V at its operating point, and every
 CMFB reference and node A of biquad 1 followed it. The parked nodes, with
-their banks, hang on the 225 kohm output filter of VCM and charge through it.
+their banks, hang on the 245 kohm output filter of VCM and charge through it.
 A first cut before this one, with a VBPC switch of its own for biquad 3,
 showed the same symptom and was wrongly put down to that switch. The mode
 cell now makes a separate parking level, a copy of the VCM replica of the

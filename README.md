@@ -48,7 +48,7 @@ number of units.
 | ota | cells/ota.spice | layout/ota.tcl | unit transconductor, 15 uS and about 35 uA at tt, PMOS output cascodes at W = 4, L = 1 um |
 | cmfb | cells/cmfb.spice | layout/cmfb.tcl | 1.3 Mohm res_high_po_0p35 sense divider bypassed by MIM, nfet_01v8_lvt error pair, diode loads with cross-coupled devices at 0.6 of their width, for about 12 dB more common-mode loop gain than plain diodes, the reference-side diode mirroring into the correction devices |
 | capbank | cells/capbank.spice | layout/capbank.tcl | fixed branch of 34 units and six binary branches of 1 to 32 units a side, all from one 4.84 um cap_mim_m3_1 unit, each branch with a series poly resistor and an nfet_01v8 switch to VSS, diode pull-downs on the bottom plates |
-| bias | cells/bias.spice | | VBN, VBNC, VBPC and VCM from IREF. VCM is a replica of the pair's gate-source voltage with a ceiling one PMOS threshold above VBPC, and leaves through a 0.6 MHz RC filter |
+| bias | cells/bias.spice | | VBN, VBNC, VBPC and VCM from IREF. VCM is a replica of the pair's gate-source voltage with a ceiling one PMOS threshold above VBPC, and leaves through an RC filter of about 0.5 MHz at tt |
 | integrator | cells/integrator.spice | layout/integrator.tcl | 8 ota units, cmfb and capbank of one node; the cmfb output (vcmo) and the correction gates (vcmfb) are separate ports |
 | tgate | cells/tgate.spice | | transmission gate for a switch at VCM: nfet_01v8 W = 2 um with pfet_01v8_lvt W = 4, L = 0.35 um |
 | damping | cells/damping.spice | | two 280 kohm res_high_po_0p35 halves with a tgate between them, so the switch sits at the common mode |
@@ -66,7 +66,7 @@ number of units.
 | TRIM5 to TRIM0 | input | static CMOS trim code; code 0 gives the highest centre frequency, code 23 centres a typical die |
 | ORDER6 | input | static CMOS mode pin: low for the fourth-order filter of two biquads, high for the sixth-order filter of three |
 | IREF | input | 10 uA reference current sunk into the macro |
-| VCM | output | common-mode reference for the stage that drives INP and INN; about 200 kohm source resistance with 1.25 pF to VSS, so it may drive gates only |
+| VCM | output | common-mode reference for the stage that drives INP and INN; about 245 kohm source resistance at tt with 1.25 pF to VSS, so it may drive gates only |
 
 ## Layout
 
@@ -353,7 +353,8 @@ at both temperatures, on the revision before the mode cells). The transistors at
 10.789 MHz, -4.62% and +1.46%, against -3.49% and +0.31% on the second cut.
 The cause is traced in `doc/failures.rst`: the copy chain of the unit loses
 gain at cold, and the lower VBPC of each cut gives it less room. The
-datasheet asks for a new trim after the die cools by 8 K or warms by 20 K.
+datasheet asks for a new trim after a die trimmed at 27 C or above cools by
+8 K or warms by 20 K, and after any warming of a die trimmed below 27 C.
 
 The figures above are those of the model bench in the sign-off run of CI,
 and `signoff sim signoff/begif.toml model` at each corner prints the same.
