@@ -6,14 +6,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DRAWN := ota capbank cmfb integrator
 JOBS ?= 4
 
-.PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift mismatch
+.PHONY: sim test pytest signoff blocks crossings layout layout-plot datasheet-plots drift mismatch twotone
 
-# whole filter at typical: power-up tone run, the ac response and both modes
+# whole filter at typical: power-up tone run, the ac response and both modes,
+# the three runs side by side
 sim: layout
-	$(SIM) tone --corner tt
-	$(SIM) ac --corner tt
+	status=0; \
+	$(SIM) tone --corner tt & tone=$$!; \
+	$(SIM) ac --corner tt & ac=$$!; \
+	signoff sim $(CONFIG6) ac6 --corner tt & sixth=$$!; \
+	wait $$tone || status=1; wait $$ac || status=1; wait $$sixth || status=1; exit $$status
 	cp build/signoff/begif.sim.ac/spec/ac/tt/ac_response.png doc/ac_response.png
-	signoff sim $(CONFIG6) ac6 --corner tt
 	cp build/signoff/begif6.sim.ac6/spec/ac6/tt/modes_response.png doc/modes_response.png
 
 test: pytest signoff
@@ -70,6 +73,12 @@ datasheet-plots: layout
 drift: layout
 	for corner in tt_cold tt_hot; do \
 	  signoff sim benches/drift.toml model codes --corner $$corner --out build/drift/$$corner || exit 1; \
+	done
+
+# the trim search by two-tone transients at every corner, as the baseband runs it
+twotone: layout
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIM) twotone --corner $$corner --out build/twotone/$$corner || exit 1; \
 	done
 
 # supply rejection over 60 mismatch samples of a draw other than the sign-off run's

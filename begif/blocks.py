@@ -606,8 +606,7 @@ class SixthOrderBlocks:
 def simulate_sixth(setup, code=NOMINAL_CODE):
     """The node runs of the fourth-order model, the runs of the mode's
     elements, and the whole filter in sixth order on transistors."""
-    bench = SixthOrderBench(setup)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with SixthOrderBench(setup) as bench, ThreadPoolExecutor(max_workers=WORKERS) as pool:
         whole = pool.submit(bench.passband, code, f"sixth_code{code}")
         jobs = {
             "node_a": pool.submit(_run, setup, "node_a", node_deck(setup, NODE_A),

@@ -2,12 +2,11 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 
 from begif import measure
-from begif.ngspice import SimulationError, run, vector
+from begif.ngspice import Session, SimulationError, vector
 from begif.trim import Setup, TransistorBench, grid
 
 BIQUAD = "cells/biquad.spice"
@@ -19,7 +18,6 @@ CORRECTION = "vcmfb"
 DRIVE = "cmfb_drive"
 VOLTAGE_PROBE = "vprobe"
 CURRENT_PROBE = "iprobe"
-PROBE_LEVELS = ("probe_v", "probe_i")
 BROKEN_BIQUAD = "biquad_break"
 
 # correction nets that the biquad brings out for the gates of the top level
@@ -40,7 +38,7 @@ LOOPS6 = LOOPS + (
 )
 CODES = (0, 63)
 SWEEP = "ac dec 40 1k 1g"
-OUTPUTS = ("voltage.txt", "current.txt")
+INJECTIONS = (("voltage", 1, 0), ("current", 0, 1))
 WORKERS = 2
 
 
@@ -154,9 +152,12 @@ def swap_model(subckt, instance_name, model, new_name):
 
 # broken loop
 
-def break_biquad(biquad, instance_name, integrator):
+def break_biquad(biquad, instance_name, integrator, suffix=""):
     """Copy of the biquad with the cmfb loop of one integrator opened between
-    its cmfb output and the correction gates, for voltage and current injection."""
+    its cmfb output and the correction gates, for voltage and current injection.
+    The suffix names the drive net and the probes, so that several loops of
+    one biquad can be opened in turn."""
+    drive, voltage, current = (f"{name}{suffix}" for name in (DRIVE, VOLTAGE_PROBE, CURRENT_PROBE))
     for port in (CMFB_OUTPUT, CORRECTION):
         if port not in integrator.ports:
             raise ValueError(f"subckt {integrator.name} has no port {port}")
@@ -174,21 +175,21 @@ def break_biquad(biquad, instance_name, integrator):
                          f"correction gates on {gates}, expected one net")
     if gates in biquad.ports and gates not in CORRECTION_PORTS:
         raise ValueError(f"net {gates} of {instance_name} is a port of {biquad.name}")
-    taken = {DRIVE, VOLTAGE_PROBE, CURRENT_PROBE} & names(biquad)
+    taken = {drive, voltage, current} & names(biquad)
     if taken:
         raise ValueError(f"subckt {biquad.name} already has {', '.join(sorted(taken))}")
 
     nodes = list(instance.nodes)
-    nodes[integrator.ports.index(CMFB_OUTPUT)] = DRIVE
+    nodes[integrator.ports.index(CMFB_OUTPUT)] = drive
     rewired = replace(instance, nodes=tuple(nodes), model=integrator.name).line()
     body = [rewired if line.lower().startswith("x") and Instance.parse(line).name == instance.name
             else line for line in biquad.body]
 
-    # zero at dc, so the loop keeps its operating point
-    voltage, current = PROBE_LEVELS
+    # zero at dc, so the loop keeps its operating point, and zero in ac until
+    # a run sets one of them by alter
     body += [
-        f"{VOLTAGE_PROBE} {gates} {DRIVE} dc 0 ac {{{voltage}}}",
-        f"{CURRENT_PROBE} 0 {gates} dc 0 ac {{{current}}}",
+        f"{voltage} {gates} {drive} dc 0 ac 0",
+        f"{current} 0 {gates} dc 0 ac 0",
     ]
     return replace(biquad, name=BROKEN_BIQUAD, body=tuple(body)), gates
 
@@ -199,27 +200,47 @@ class Loop:
     subckts: str
     node: str
     probe: str
+    source: str
 
 
-def broken_loop(root, netlist, label, biquad_instance, integrator_instance):
+def broken_loops(root, netlist, entries):
+    """Loops of the filter, each given as label, biquad instance and integrator
+    instance, all opened in one copy of the biquad that every listed biquad
+    instance takes. A loop whose probes carry no ac is closed as drawn."""
     biquad = read_subckt(_read(root / BIQUAD), "biquad", BIQUAD)
     top = read_subckt(_read(root / FILTER), "begif_filter", FILTER)
     integrator = read_subckt(_read(netlist), "integrator", str(netlist))
 
-    model = find_instance(top, biquad_instance).model.lower()
-    if model != biquad.name:
-        raise ValueError(f"instance {biquad_instance} of {top.name} is a {model}, not a {biquad.name}")
+    broken, gates = biquad, {}
+    for _, _, name in entries:
+        if name not in gates:
+            broken, gates[name] = break_biquad(broken, name, integrator, f"_{name}")
 
-    broken, gates = break_biquad(biquad, integrator_instance, integrator)
-    top_copy = swap_model(top, biquad_instance, BROKEN_BIQUAD, top.name)
-    path = f"xdut.{biquad_instance}"
+    top_copy = top
+    for biquad_instance in dict.fromkeys(entry[1] for entry in entries):
+        model = find_instance(top, biquad_instance).model.lower()
+        if model != biquad.name:
+            raise ValueError(f"instance {biquad_instance} of {top.name} is a {model}, "
+                             f"not a {biquad.name}")
+        top_copy = swap_model(top_copy, biquad_instance, BROKEN_BIQUAD, top.name)
+    subckts = "\n\n".join(subckt.text() for subckt in (broken, top_copy))
 
-    # a correction net brought out as a port is named by the top level
-    node = f"{path}.{gates}"
-    if gates in biquad.ports:
-        node = f"xdut.{find_instance(top, biquad_instance).nodes[biquad.ports.index(gates)]}"
-    return Loop(label, "\n\n".join(subckt.text() for subckt in (broken, top_copy)),
-                node, f"v.{path}.{VOLTAGE_PROBE}")
+    loops = []
+    for label, biquad_instance, name in entries:
+        path = f"xdut.{biquad_instance}"
+
+        # a correction net brought out as a port is named by the top level
+        node = f"{path}.{gates[name]}"
+        if gates[name] in biquad.ports:
+            ports = find_instance(top, biquad_instance).nodes
+            node = f"xdut.{ports[biquad.ports.index(gates[name])]}"
+        loops.append(Loop(label, subckts, node, f"v.{path}.{VOLTAGE_PROBE}_{name}",
+                          f"i.{path}.{CURRENT_PROBE}_{name}"))
+    return loops
+
+
+def broken_loop(root, netlist, label, biquad_instance, integrator_instance):
+    return broken_loops(root, netlist, [(label, biquad_instance, integrator_instance)])[0]
 
 
 def _read(path):
@@ -253,31 +274,27 @@ class SixthOrderLoopBench(LoopBench):
     order6 = 1
 
 
-def deck(setup, loop, code, bench_class=LoopBench):
-    voltage, current = PROBE_LEVELS
-    vectors = f"v({loop.node}) i({loop.probe})"
+def circuit(setup, loops, code, bench_class=LoopBench):
+    if len({loop.subckts for loop in loops}) != 1:
+        raise ValueError("loops of one circuit must share their broken copies")
     return "\n".join([
-        *bench_class(setup).netlist(loop.label, code, "vsp sp vcm dc 0\nvsn sn vcm dc 0"),
-        f"* copies with the loop of {loop.label} broken",
-        f".param {voltage}=1 {current}=0",
-        loop.subckts,
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        SWEEP,
-        f"wrdata {OUTPUTS[0]} {vectors}",
-        f"alterparam {voltage}=0",
-        f"alterparam {current}=1",
-        "reset",
-        SWEEP,
-        f"wrdata {OUTPUTS[1]} {vectors}",
-        ".endc",
+        *bench_class(setup).netlist(f"{len(loops)} loops", code,
+                                    "vsp sp vcm dc 0\nvsn sn vcm dc 0"),
+        "* copies with every loop broken",
+        loops[0].subckts,
         ".end",
         "",
     ])
+
+
+def injection(loops, driven, voltage, current):
+    """alter lines that drive one loop's probes and silence every other's."""
+    commands = []
+    for loop in loops:
+        on = loop is driven
+        commands += [f"alter @{loop.probe}[acmag] = {voltage if on else 0}",
+                     f"alter @{loop.source}[acmag] = {current if on else 0}"]
+    return commands
 
 
 @dataclass(frozen=True)
@@ -301,15 +318,30 @@ def unity_frequency(frequency, loop_gain):
     return frequency[i] * (frequency[i + 1] / frequency[i]) ** fraction
 
 
-def measure_loop(setup, loop, code, bench_class=LoopBench):
-    name = f"{loop.label.replace(' ', '_').lower()}_code{code}"
-    tables = run(deck(setup, loop, code, bench_class), setup.folder / name, OUTPUTS)
-    runs = []
-    for output in OUTPUTS:
-        path = setup.folder / name / output
-        table = tables[output]
-        runs.append((vector(table, "frequency", path), vector(table, f"v({loop.node})", path),
-                     vector(table, f"i({loop.probe})", path)))
+def measure_code(setup, loops, code, bench_class=LoopBench):
+    """Every loop at one code in one ngspice session: a voltage and a current
+    injection at each loop's break, the probes switched by alter."""
+    results = []
+    with Session(circuit(setup, loops, code, bench_class),
+                 setup.folder / f"code{code}") as session:
+        vectors = [f"v({loop.node}) i({loop.probe})" for loop in loops]
+        session.run(["set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}"])
+        for loop, saved in zip(loops, vectors):
+            name = loop.label.replace(" ", "_").lower()
+            runs = []
+            for kind, voltage, current in INJECTIONS:
+                output = f"{name}_{kind}.txt"
+                table = session.run([*injection(loops, loop, voltage, current), SWEEP,
+                                     f"wrdata {output} {saved}"], [output])[output]
+                path = session.folder / output
+                runs.append((vector(table, "frequency", path),
+                             vector(table, f"v({loop.node})", path),
+                             vector(table, f"i({loop.probe})", path)))
+            results.append(loop_margin(f"{name}_code{code}", loop, code, runs))
+    return results
+
+
+def loop_margin(name, loop, code, runs):
     (frequency, *voltage_run), (other, *current_run) = runs
     grid(f"{name} current run", other, frequency)
     loop_gain = return_ratio(voltage_run, current_run)
@@ -323,11 +355,13 @@ def measure_loop(setup, loop, code, bench_class=LoopBench):
 
 
 def margins(setup, loops=LOOPS, bench_class=LoopBench):
-    broken = [broken_loop(setup.root, setup.netlist, *entry) for entry in loops]
+    broken = broken_loops(setup.root, setup.netlist, loops)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(measure_loop, setup, loop, code, bench_class)
-                for loop in broken for code in CODES]
-        return [job.result() for job in jobs]
+        jobs = [pool.submit(measure_code, setup, broken, code, bench_class) for code in CODES]
+        by_code = [job.result() for job in jobs]
+
+    # printed loop by loop, both codes of a loop together
+    return [results[index] for index in range(len(broken)) for results in by_code]
 
 
 def main(argv=None):

@@ -12,9 +12,11 @@ import numpy as np
 
 DECK = "deck.sp"
 LOG = "ngspice.log"
+CIRCUIT = "circuit.sp"
 
 FAILURES = re.compile(
-    r"\berror\b|\bfatal\b|timestep too small|simulation(?:s|\(s\))? aborted|no such vector|failed!",
+    r"\berror\b|\bfatal\b|timestep too small|simulation(?:s|\(s\))? aborted|no such vector|failed!"
+    r"|no such command|no such device",
     re.IGNORECASE)
 ONE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -84,6 +86,112 @@ def run(deck, folder, outputs=()):
                               f"{_tail(text)}")
     check_log(text, folder)
     return {name: read_wrdata(folder / name) for name in outputs}
+
+
+class Session:
+    """One ngspice process in pipe mode that loads a circuit once and runs
+    several analyses on it, each step checked like a batch run.
+
+    Loading the whole filter costs about 90 s of a run's CPU time, most of it
+    spent setting up the kit's per-instance models, so a bench that runs many
+    analyses on one circuit changes it by alter between them. The session's
+    deck.sp holds the circuit and every command sent, as a batch deck."""
+
+    def __init__(self, circuit, folder):
+        if re.search(r"^[ \t]*\.control\b", circuit, re.IGNORECASE | re.MULTILINE):
+            raise ValueError("a session circuit has no .control block; send its commands by step")
+        self.circuit = circuit.rstrip()
+        if not re.search(r"^[ \t]*\.end[ \t]*$", self.circuit, re.IGNORECASE | re.MULTILINE):
+            raise ValueError("session circuit has no .end line")
+        self.folder = Path(folder)
+        self.commands = []
+        self.steps = 0
+        self._process = None
+        self._log = None
+        self._slot = None
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for name in (DECK, LOG, CIRCUIT):
+            (self.folder / name).unlink(missing_ok=True)
+        (self.folder / CIRCUIT).write_text(self.circuit + "\n")
+        self._slot = slot()
+        self._slot.__enter__()
+        try:
+            self._log = open(self.folder / LOG, "w")
+            self._process = subprocess.Popen(
+                ["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+            self.run(["set num_threads=1", f"source {CIRCUIT}"])
+        except BaseException:
+            self.__exit__(None, None, None)
+            raise
+        return self
+
+    def __exit__(self, *exc):
+        try:
+            if self._process is not None:
+                if self._process.poll() is None:
+                    try:
+                        self._process.stdin.write("quit\n")
+                        self._process.stdin.flush()
+                        self._process.wait(timeout=60)
+                    except (OSError, subprocess.TimeoutExpired):
+                        self._process.kill()
+                        self._process.wait()
+                self._process = None
+            if self._log is not None:
+                self._log.close()
+                self._log = None
+        finally:
+            if self._slot is not None:
+                self._slot.__exit__(None, None, None)
+                self._slot = None
+        return False
+
+    def run(self, commands, outputs=()):
+        """Send commands, wait until ngspice has done them, check what it
+        printed meanwhile and read the wrdata files named in outputs."""
+        if self._process is None:
+            raise SimulationError("session is not running")
+        commands = [command.strip() for command in commands]
+        if any(not command or "\n" in command for command in commands):
+            raise ValueError("each session command is one non-empty line")
+        for name in outputs:
+            (self.folder / name).unlink(missing_ok=True)
+        self.steps += 1
+        marker = f"@@step{self.steps}"
+        self.commands += commands
+        self._write_deck()
+
+        try:
+            for command in commands + [f"echo {marker}"]:
+                self._process.stdin.write(command + "\n")
+            self._process.stdin.flush()
+        except OSError as error:
+            raise SimulationError(f"ngspice stopped taking commands in {self.folder}: "
+                                  f"{error}") from None
+        printed = []
+        for line in self._process.stdout:
+            self._log.write(line)
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        else:
+            self._log.flush()
+            code = self._process.wait()
+            raise SimulationError(f"ngspice exited with {code} in {self.folder} before the end "
+                                  f"of step {self.steps}{_tail(''.join(printed))}")
+        self._log.flush()
+        check_log("".join(printed), f"{self.folder}, step {self.steps}")
+        return {name: read_wrdata(self.folder / name) for name in outputs}
+
+    def _write_deck(self):
+        # the circuit with every command sent but its own source line, as a batch deck
+        body = [line for line in self.circuit.splitlines() if line.strip().lower() != ".end"]
+        commands = [command for command in self.commands if command != f"source {CIRCUIT}"]
+        (self.folder / DECK).write_text("\n".join([*body, ".control", *commands, ".endc",
+                                                   ".end", ""]))
 
 
 def check_log(text, where="log"):

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from begif import measure
-from begif.ngspice import SimulationError, run, vector
-from begif.search import HIGH_TONE_HZ, LOW_TONE_HZ, search_ahead
+from begif.ngspice import Session, SimulationError, run, vector
+from begif.search import HIGH_TONE_HZ, LOW_TONE_HZ, search, search_ahead
 
 CELLS = ("cells/biquad.spice", "cells/begif_filter.spice")
 FIXTURE = "benches/fixture.sp"
@@ -78,6 +78,7 @@ class TransistorBench:
     name = "begif trim"
     parents = CELLS
     order6 = 0
+    parallel_trials = True
 
     def __init__(self, setup, max_step="2n"):
         self.setup = setup
@@ -95,6 +96,16 @@ class TransistorBench:
         found = len(DEFAULT_ORDER6.findall(self.fixture))
         if found != 1:
             raise ValueError(f"{FIXTURE} has {found} '.param order6=0' lines, expected one")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+    def close(self):
+        pass
 
     def netlist(self, title, code, sources):
         if not (isinstance(code, int) and 0 <= code < 64):
@@ -175,18 +186,72 @@ def grid(name, actual, expected):
                          f"{expected[-1]:.6g} Hz in {expected.size}")
 
 
+VDD_PARAMETER = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*([-+0-9.eE]+)[ \t]*$",
+                           re.IGNORECASE | re.MULTILINE)
+SESSION = "ac_session"
+
+
+def header_vdd(header):
+    found = VDD_PARAMETER.findall(Path(header).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{header} has {len(found)} '.param vdd=' lines, expected one")
+    return float(found[0])
+
+
+def code_commands(code, vdd):
+    """alter lines that set the trim pins of the fixture to a code, holding
+    each pin's level over the three points of its pwl source."""
+    if not (isinstance(code, int) and 0 <= code < 64):
+        raise ValueError(f"code {code!r} is not a 6-bit integer")
+    commands = []
+    for bit in reversed(range(6)):
+        level = f"{vdd * ((code >> bit) & 1):.6g}"
+        commands.append(f"alter @vt{bit}[pwl] = [ 0 {level} 1 {level} 2 {level} ]")
+    return commands
+
+
 class AcSearchBench(TransistorBench):
-    """The same search, with amplitudes from a short AC run in place of a two-tone transient."""
+    """The same search, with amplitudes from short AC runs in place of two-tone
+    transients. Every AC run of the bench shares one ngspice session, whose
+    code is changed by alter, so the whole filter is loaded once."""
+
+    parallel_trials = False
+
+    def __init__(self, setup, max_step="2n"):
+        super().__init__(setup, max_step)
+        self.vdd = header_vdd(setup.header)
+        self._session = None
+
+    def close(self):
+        if self._session is not None:
+            session, self._session = self._session, None
+            session.__exit__(None, None, None)
+
+    def _ac(self, name, code, analysis):
+        if self._session is None:
+            circuit = "\n".join([*self.netlist("ac session", NOMINAL_CODE, AC_INPUT), ".end", ""])
+            self._session = Session(circuit, self.setup.folder / SESSION).__enter__()
+            self._session.run(["set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)"])
+        output = f"{name}.txt"
+        table = self._session.run([*code_commands(code, self.vdd), analysis,
+                                   f"wrdata {output} v(outp) v(outn)"], [output])[output]
+        path = self._session.folder / output
+        return (vector(table, "frequency", path),
+                vector(table, "v(outp)", path) - vector(table, "v(outn)", path))
 
     def compare(self, code):
         # ngspice returns only the first point of a two-point linear sweep, so the
         # sweep takes three and the ends are used
         analysis = f"ac lin 3 {LOW_TONE_HZ / 1e6:g}meg {HIGH_TONE_HZ / 1e6:g}meg"
-        deck = self.deck("search trial", code, AC_INPUT, analysis)
-        frequency, output = self._differential(f"search_code{code}", deck, "frequency")
+        frequency, output = self._ac(f"search_code{code}", code, analysis)
         grid(f"search trial at code {code}", frequency,
              np.linspace(LOW_TONE_HZ, HIGH_TONE_HZ, 3))
         return abs(output[0]), abs(output[-1])
+
+    def response(self, code, label):
+        frequency, output = self._ac(f"ac_{label}", code,
+                                     f"ac dec {AC_PER_DECADE} {AC_START} {AC_STOP}")
+        return frequency, np.abs(output)
 
 
 def tone_gain_db(intermod):
@@ -196,9 +261,12 @@ def tone_gain_db(intermod):
 
 
 def searched(bench):
-    # three trials a round, each ngspice process in its own folder
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        result = search_ahead(lambda codes: list(pool.map(bench.compare, codes)))
+    if bench.parallel_trials:
+        # three trials a round, each ngspice process in its own folder
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            result = search_ahead(lambda codes: list(pool.map(bench.compare, codes)))
+    else:
+        result = search(bench.compare)
     for trial in result.trials:
         decision = "keep" if trial.keep else "clear"
         print(f"trial {trial.code}: 10.2 MHz {trial.low:.6g}, 11.2 MHz {trial.high:.6g}, {decision}")
@@ -208,12 +276,12 @@ def searched(bench):
 def trim(bench):
     result = searched(bench)
 
-    # at most two ngspice processes, each in its own folder
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        trimmed = pool.submit(bench.passband, result.code, "trimmed")
+    # the two-tone run in a process of its own beside the AC runs
+    with ThreadPoolExecutor(max_workers=1) as pool:
         intermod = pool.submit(bench.intermod, result.code, "trimmed")
-        nominal = pool.submit(bench.passband, NOMINAL_CODE, "nominal")
-        trimmed, intermod, nominal = trimmed.result(), intermod.result(), nominal.result()
+        trimmed = bench.passband(result.code, "trimmed")
+        nominal = bench.passband(NOMINAL_CODE, "nominal")
+        intermod = intermod.result()
 
     return [
         ("code", result.code),
@@ -231,7 +299,8 @@ def command(program, bench_class, measure_bench):
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         print(f"corner {corner}, vdd {os.environ.get('SIGNOFF_VDD', '?')} V, "
               f"temp {os.environ.get('SIGNOFF_TEMP', '?')} C", flush=True)
-        lines = measure_bench(bench_class(setup))
+        with bench_class(setup) as bench:
+            lines = measure_bench(bench)
     except (ValueError, OSError, SimulationError) as error:
         print(f"{program}: {error}", file=sys.stderr)
         return 1
@@ -240,8 +309,12 @@ def command(program, bench_class, measure_bench):
     return 0
 
 
-def main():
-    return command("begif.trim", TransistorBench, trim)
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["twotone"]):
+        print("usage: python3 -m begif.trim [twotone]", file=sys.stderr)
+        return 2
+    return command("begif.trim", TransistorBench if argv else AcSearchBench, trim)
 
 
 if __name__ == "__main__":

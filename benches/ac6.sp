@@ -17,8 +17,8 @@ save v(outp) v(outn)
 * fourth order, then sixth from its own operating point
 ac lin 341 5meg 22meg
 wrdata ac4.txt v(outp) v(outn)
-alterparam order6=1
-reset
+let level = @vbb[dc]
+alter @vmode[pwl] = [ 0 $&level 1 $&level 2 $&level 3 $&level 4 $&level ]
 ac lin 341 5meg 22meg
 wrdata ac6.txt v(outp) v(outn)
 .endc

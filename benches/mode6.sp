@@ -12,9 +12,8 @@ vsn sn vcm dc 0
 set num_threads=1
 
 * sixth order at 0.5 us, fourth again at 11 us, from the fourth-order operating point
-alterparam tmode=0.5u
-alterparam tmode2=11u
-reset
+let level = @vbb[dc]
+alter @vmode[pwl] = [ 0 0 0.5u 0 0.505u $&level 11u $&level 11.005u 0 ]
 save v(vcm) v(xdut.mp) v(xdut.mn) v(xdut.b1p) v(xdut.b1n) v(xdut.m2p) v(xdut.m2n) v(xdut.b2p) v(xdut.b2n) v(xdut.m3p) v(xdut.m3n) v(xdut.b3p) v(xdut.b3n) i(vbb)
 tran 1n 21.5u 0 2n
 

@@ -14,8 +14,9 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(bb) v(sp) v(sn) v(vcm)
 
-alterparam order6=1
-reset
+* order6 high by its source, since alterparam and reset would load the whole filter again
+let level = @vbb[dc]
+alter @vmode[pwl] = [ 0 $&level 1 $&level 2 $&level 3 $&level 4 $&level ]
 
 * dc output, carried into the signal file as constant columns
 op

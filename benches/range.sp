@@ -14,9 +14,14 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
+* each code set on the trim sources by alter, since alterparam and reset
+* would load the whole filter again
+let level = @vbb[dc]
 foreach code 0 23 63
-  alterparam code=$code
-  reset
+  foreach pin 5 4 3 2 1 0
+    let pin_level = level*(floor($code/2^$pin) - 2*floor($code/2^($pin+1)))
+    alter @vt{$pin}[pwl] = [ 0 $&pin_level 1 $&pin_level 2 $&pin_level ]
+  end
   op
   let pins = 32*(v(trim5) gt 0.5) + 16*(v(trim4) gt 0.5) + 8*(v(trim3) gt 0.5) + 4*(v(trim2) gt 0.5) + 2*(v(trim1) gt 0.5) + (v(trim0) gt 0.5)
   echo trim pins read code $&pins

@@ -286,7 +286,10 @@ at code 15. The wait after a
 code change covers the common-mode step of the bank, which reaches 257 mV
 at ss_cold and settles within 10 mV in 0.31 us (codestep bench, code 0 to
 32). The search of the baseband is begif/search.py, which the trim bench
-drives on transistors and the model bench on model dies.
+drives on transistors and the model bench on model dies. The trim bench
+takes the two amplitudes of each trial from an AC run at 10.2 and
+11.2 MHz. The same steps run with two-tone transients (`make twotone`)
+returned the same codes at tt, ss_cold and ff_hot.
 
 Trim yield
 ~~~~~~~~~~

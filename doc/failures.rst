@@ -658,3 +658,25 @@ The present split (1.75 uS switched on biquads 1 and 2, 9.6 uS fixed on
 biquad 3 with two input units) came out of that grid. The lever is
 the unit's own spread of 1/Q over the corners ("Q spread with the longer
 cascodes"), so the row stays in signoff/pending.
+
+CI past its two-hour limit
+--------------------------
+
+The CI run of revision 3bcd28d took 138 minutes on this machine, and the
+project's CI stopped the same revision at its two-hour limit, with the cmfb
+bench at tt unfinished after 30 minutes. ngspice takes about 90 s to load
+the whole filter, most of it in expanding the kit's transistor models for
+every instance, and about 25 s for each operating point (trim deck at tt,
+run alone). The trim bench loaded the filter 12 times a corner, for nine
+two-tone trials of 8 us and three more runs, and the cmfb bench 16 times a
+corner, because each of its decks switched from voltage to current
+injection by alterparam and reset, which loads the netlist again. The
+range, ac6, psrr6 and mode6 decks reloaded the same way. The command
+benches now run their AC analyses in one ngspice session each and set the
+code, the ORDER6 pin and the loop probes by alter, the cmfb bench opens
+every loop in one copy of the filter, the trim bench takes its two
+amplitudes from AC runs, and the decks use alter in place of alterparam and
+reset. Run at tt after the change, the trim, cmfb, range, noise, ac6,
+trim6, mode6, model6 and psrr6 benches (the last on two samples) print the
+same figures as in the CI run of 3bcd28d, cmfb6 the same within 0.001 deg,
+and the trim bench the same codes and figures at ss_cold and ff_hot.

@@ -51,8 +51,29 @@ def test_break_opens_the_wire_between_cmfb_output_and_gates():
     assert "xia bn bp outp outn cmfb_drive vcmfa vcm vdd vss integrator" in body
     assert "xib outp outn bp bn vcmfb vcmfb vcm vdd vss integrator" in body
     assert "xgin inp inn outp outn vcmfa vdd vss ota" in body
-    assert body[-2:] == ["vprobe vcmfa cmfb_drive dc 0 ac {probe_v}",
-                         "iprobe 0 vcmfa dc 0 ac {probe_i}"]
+    assert body[-2:] == ["vprobe vcmfa cmfb_drive dc 0 ac 0",
+                         "iprobe 0 vcmfa dc 0 ac 0"]
+
+
+def test_break_names_its_probes_by_the_suffix():
+    biquad = loop.read_subckt(BIQUAD, "biquad")
+    integrator = loop.read_subckt(INTEGRATOR, "integrator")
+    broken, _ = loop.break_biquad(biquad, "xia", integrator, "_xia")
+    broken, gates = loop.break_biquad(broken, "xib", integrator, "_xib")
+    body = list(broken.body)
+    assert gates == "vcmfb"
+    assert "xia bn bp outp outn cmfb_drive_xia vcmfa vcm vdd vss integrator" in body
+    assert "xib outp outn bp bn cmfb_drive_xib vcmfb vcm vdd vss integrator" in body
+    assert body[-4:] == ["vprobe_xia vcmfa cmfb_drive_xia dc 0 ac 0",
+                         "iprobe_xia 0 vcmfa dc 0 ac 0",
+                         "vprobe_xib vcmfb cmfb_drive_xib dc 0 ac 0",
+                         "iprobe_xib 0 vcmfb dc 0 ac 0"]
+    # a loop already opened is refused, and so are probe names already taken
+    with pytest.raises(ValueError, match="expected one net"):
+        loop.break_biquad(broken, "xia", integrator, "_again")
+    with pytest.raises(ValueError, match="already has"):
+        loop.break_biquad(biquad.__class__(broken.name, broken.ports, broken.body + (
+            "xic bn bp outp outn vcmfc vcmfc vcm vdd vss integrator",)), "xic", integrator, "_xia")
 
 
 def test_loop_copies_only_the_biquad_under_test(tmp_path):
@@ -60,7 +81,8 @@ def test_loop_copies_only_the_biquad_under_test(tmp_path):
     broken = loop.broken_loop(tmp_path, tmp_path / NETLIST, "bq2 node A", "xbq2", "xia")
 
     assert broken.node == "xdut.xbq2.vcmfa"
-    assert broken.probe == "v.xdut.xbq2.vprobe"
+    assert broken.probe == "v.xdut.xbq2.vprobe_xia"
+    assert broken.source == "i.xdut.xbq2.iprobe_xia"
     lines = broken.subckts.splitlines()
     assert "xbq1 inp inn mp mn vcm vdd vss biquad" in lines
     assert "xbq2 mp mn outp outn vcm vdd vss biquad_break" in lines
@@ -72,7 +94,7 @@ def test_node_b_probes_its_own_net(tmp_path):
     write_cells(tmp_path)
     broken = loop.broken_loop(tmp_path, tmp_path / NETLIST, "bq1 node B", "xbq1", "xib")
     assert broken.node == "xdut.xbq1.vcmfb"
-    assert "xib outp outn bp bn cmfb_drive vcmfb vcm vdd vss integrator" in broken.subckts
+    assert "xib outp outn bp bn cmfb_drive_xib vcmfb vcm vdd vss integrator" in broken.subckts
 
 
 @pytest.mark.parametrize("biquad, integrator, message", [
@@ -80,7 +102,7 @@ def test_node_b_probes_its_own_net(tmp_path):
      "expected one net"),
     (BIQUAD, INTEGRATOR.replace(" vcmo vcmfb vcm", " vcmfb vcm"), "no port vcmo"),
     (BIQUAD, INTEGRATOR.replace(" vcmo vcmfb vcm", " vcmo vcm"), "no port vcmfb"),
-    (BIQUAD.replace("cwf1 vcmfa", "cwf1 cmfb_drive"), INTEGRATOR, "already has cmfb_drive"),
+    (BIQUAD.replace("cwf1 vcmfa", "cwf1 cmfb_drive_xia"), INTEGRATOR, "already has cmfb_drive_xia"),
     (BIQUAD.replace("xia bn bp outp outn vcmfa vcmfa vcm", "xia bn bp outp outn vcm vcm vcm"),
      INTEGRATOR, "is a port"),
     (BIQUAD.replace("vdd vss integrator\nxib", "vdd vss ota\nxib"), INTEGRATOR, "not a integrator"),
@@ -108,7 +130,7 @@ def test_product_cells_break(tmp_path, label, biquad, integrator):
     text = (ROOT / "cells/integrator.spice").read_text()
     (tmp_path / NETLIST).write_text(text)
     broken = loop.broken_loop(ROOT, tmp_path / NETLIST, label, biquad, integrator)
-    assert broken.probe == f"v.xdut.{biquad}.vprobe"
+    assert broken.probe == f"v.xdut.{biquad}.vprobe_{integrator}"
     assert f"{integrator} " in broken.subckts
 
 
@@ -145,65 +167,108 @@ def setup(tmp_path):
     return trim.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
 
 
-def test_deck_sets_the_code_and_one_thread(setup):
-    broken = loop.broken_loop(setup.root, setup.netlist, "bq1 node A", "xbq1", "xia")
-    lines = loop.deck(setup, broken, 63).splitlines()
-    assert lines[0] == "begif cmfb loop, bq1 node A at code 63"
+def test_all_loops_share_one_copy(setup):
+    loops = loop.broken_loops(setup.root, setup.netlist, loop.LOOPS)
+    assert [entry.label for entry in loops] == [entry[0] for entry in loop.LOOPS]
+    assert len({entry.subckts for entry in loops}) == 1
+    lines = loops[0].subckts.splitlines()
+    assert "xbq1 inp inn mp mn vcm vdd vss biquad_break" in lines
+    assert "xbq2 mp mn outp outn vcm vdd vss biquad_break" in lines
+    assert len([line for line in lines if line.startswith("vprobe_")]) == 2
+    assert [entry.probe for entry in loops] == [
+        "v.xdut.xbq1.vprobe_xia", "v.xdut.xbq1.vprobe_xib",
+        "v.xdut.xbq2.vprobe_xia", "v.xdut.xbq2.vprobe_xib"]
+
+
+def test_circuit_holds_the_broken_copies_and_no_control(setup):
+    loops = loop.broken_loops(setup.root, setup.netlist, loop.LOOPS)
+    lines = loop.circuit(setup, loops, 63).splitlines()
+    assert lines[0] == "begif cmfb loop, 4 loops at code 63"
     assert ".param code=63" in lines and ".param code=23" not in lines
-    assert "set num_threads=1" in lines
-    assert ".param probe_v=1 probe_i=0" in lines
-    runs = [number for number, line in enumerate(lines) if line == loop.SWEEP]
-    assert len(runs) == 2
-    between = lines[runs[0]:runs[1]]
-    assert "alterparam probe_v=0" in between and "alterparam probe_i=1" in between
-    assert "wrdata voltage.txt v(xdut.xbq1.vcmfa) i(v.xdut.xbq1.vprobe)" in between
-    assert "wrdata current.txt v(xdut.xbq1.vcmfa) i(v.xdut.xbq1.vprobe)" in lines[runs[1]:]
+    assert not [line for line in lines if line.lower().startswith(".control")]
+    assert ".subckt biquad_break inp inn outp outn vcm vdd vss" in lines
     includes = [line.split('"')[1] for line in lines if line.startswith(".include")]
     assert not any(path.endswith("begif_filter.spice") for path in includes)
     assert not any(path.endswith("integrator.spice") for path in includes)
     assert lines[-1] == ".end"
 
 
-def test_deck_needs_the_default_code(setup):
+def test_injection_drives_one_loop_and_silences_the_rest(setup):
+    loops = loop.broken_loops(setup.root, setup.netlist, loop.LOOPS[:2])
+    assert loop.injection(loops, loops[1], 0, 1) == [
+        "alter @v.xdut.xbq1.vprobe_xia[acmag] = 0", "alter @i.xdut.xbq1.iprobe_xia[acmag] = 0",
+        "alter @v.xdut.xbq1.vprobe_xib[acmag] = 0", "alter @i.xdut.xbq1.iprobe_xib[acmag] = 1"]
+    assert loop.injection(loops, loops[0], 1, 0)[:2] == [
+        "alter @v.xdut.xbq1.vprobe_xia[acmag] = 1", "alter @i.xdut.xbq1.iprobe_xia[acmag] = 0"]
+
+
+def test_circuit_needs_the_default_code(setup):
     (setup.root / trim.FIXTURE).write_text(".param code=20\n")
-    broken = loop.broken_loop(setup.root, setup.netlist, "bq1 node A", "xbq1", "xia")
+    loops = loop.broken_loops(setup.root, setup.netlist, loop.LOOPS[:1])
     with pytest.raises(ValueError, match="code=23"):
-        loop.deck(setup, broken, 0)
+        loop.circuit(setup, loops, 0)
 
 
 def single_pole(frequency, gain=15, pole=2.5e5):
     return gain / (1 + 1j * frequency / pole)
 
 
-def fake_run(loop_gain, shift=1.0):
-    def run(deck, folder, outputs):
-        frequency = np.logspace(3, 9, 241)
-        voltage_run, current_run = probe_runs(loop_gain(frequency), np.full(frequency.size, 1e3),
-                                              np.full(frequency.size, 1e12))
-        tables = {}
-        for output, (voltage, current) in zip(outputs, (voltage_run, current_run)):
-            table = Table()
-            table["frequency"] = frequency if output == outputs[0] else frequency * shift
-            table["v(xdut.xbq1.vcmfa)"] = voltage
-            table["i(v.xdut.xbq1.vprobe)"] = current
-            tables[output] = table
-        return tables
-    return run
+def fake_session(loop_gain, shift=1.0, sessions=None):
+    class Session:
+        def __init__(self, circuit, folder):
+            self.folder = Path(folder)
+            self.commands = []
+            if sessions is not None:
+                sessions.append(self)
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            return False
+
+        def run(self, commands, outputs=()):
+            self.commands.append(list(commands))
+            frequency = np.logspace(3, 9, 241)
+            voltage_run, current_run = probe_runs(loop_gain(frequency),
+                                                  np.full(frequency.size, 1e3),
+                                                  np.full(frequency.size, 1e12))
+            tables = {}
+            for output in outputs:
+                injected = output.endswith("voltage.txt")
+                voltage, current = voltage_run if injected else current_run
+                table = Table()
+                table["frequency"] = frequency if injected else frequency * shift
+                table["v(xdut.xbq1.vcmfa)"] = voltage
+                table["i(v.xdut.xbq1.vprobe_xia)"] = current
+                tables[output] = table
+            return tables
+    return Session
 
 
 def test_margin_of_a_single_pole_loop(setup, monkeypatch):
-    monkeypatch.setattr(loop, "run", fake_run(single_pole))
-    broken = loop.broken_loop(setup.root, setup.netlist, "bq1 node A", "xbq1", "xia")
-    margin = loop.measure_loop(setup, broken, 0)
+    sessions = []
+    monkeypatch.setattr(loop, "Session", fake_session(single_pole, sessions=sessions))
+    broken = [loop.broken_loop(setup.root, setup.netlist, "bq1 node A", "xbq1", "xia")]
+    margins = loop.measure_code(setup, broken, 63)
+    assert [margin.code for margin in margins] == [63]
+    steps = sessions[0].commands
+    assert len(steps) == 3
+    assert steps[0][-1] == "save v(xdut.xbq1.vcmfa) i(v.xdut.xbq1.vprobe_xia)"
+    assert "alter @v.xdut.xbq1.vprobe_xia[acmag] = 0" in steps[2]
+    assert steps[2][-1] == ("wrdata bq1_node_a_current.txt "
+                            "v(xdut.xbq1.vcmfa) i(v.xdut.xbq1.vprobe_xia)")
+    assert sessions[0].folder == setup.folder / "code63"
+    margin = margins[0]
     assert margin.degrees == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(15 ** 2 - 1))), abs=0.05)
     assert margin.unity_hz == pytest.approx(2.5e5 * np.sqrt(15 ** 2 - 1), rel=1e-3)
 
 
 def test_runs_on_different_grids_raise(setup, monkeypatch):
-    monkeypatch.setattr(loop, "run", fake_run(single_pole, shift=1.01))
-    broken = loop.broken_loop(setup.root, setup.netlist, "bq1 node A", "xbq1", "xia")
+    monkeypatch.setattr(loop, "Session", fake_session(single_pole, shift=1.01))
+    broken = [loop.broken_loop(setup.root, setup.netlist, "bq1 node A", "xbq1", "xia")]
     with pytest.raises(ValueError, match="current run"):
-        loop.measure_loop(setup, broken, 0)
+        loop.measure_code(setup, broken, 0)
 
 
 @pytest.mark.parametrize("loop_gain, message", [
@@ -213,10 +278,10 @@ def test_runs_on_different_grids_raise(setup, monkeypatch):
      "crosses 1 3 times"),
 ])
 def test_bad_loop_raises(setup, monkeypatch, loop_gain, message):
-    monkeypatch.setattr(loop, "run", fake_run(loop_gain))
-    broken = loop.broken_loop(setup.root, setup.netlist, "bq1 node A", "xbq1", "xia")
+    monkeypatch.setattr(loop, "Session", fake_session(loop_gain))
+    broken = [loop.broken_loop(setup.root, setup.netlist, "bq1 node A", "xbq1", "xia")]
     with pytest.raises(ValueError, match=message):
-        loop.measure_loop(setup, broken, 0)
+        loop.measure_code(setup, broken, 0)
 
 
 def test_main_fails_without_environment(monkeypatch, capsys):

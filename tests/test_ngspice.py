@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from begif import measure
-from begif.ngspice import SimulationError, check_log, read_wrdata, run
+from begif.ngspice import Session, SimulationError, check_log, read_wrdata, run
 
 CASES = Path(__file__).parent / "cases"
 GOOD = (" frequency       v(out)          v(out)          v(in)          \n"
@@ -124,3 +124,54 @@ def test_slot_count_must_be_positive(tmp_path):
     with pytest.raises(ValueError, match="at least 1"):
         with slot(0, tmp_path):
             pass
+
+
+# sessions
+
+def test_session_runs_steps_on_one_load(tmp_path):
+    circuit = (CASES / "session_rc.sp").read_text()
+    with Session(circuit, tmp_path / "session") as session:
+        session.run(["set wr_singlescale", "set wr_vecnames", "save v(out)"])
+        first = session.run(["ac lin 3 1meg 3meg", "wrdata first.txt v(out)"], ["first.txt"])
+        second = session.run(["alter r1 2k", "ac lin 3 1meg 3meg", "wrdata second.txt v(out)"],
+                             ["second.txt"])
+        step = session.run(["alter @vin[pwl] = [ 0 0 1u 0 1.001u 1 ]", "tran 10n 3u 0 10n",
+                            "wrdata step.txt v(out)"], ["step.txt"])
+    frequency = first["first.txt"]["frequency"]
+    assert first["first.txt"]["v(out)"] == pytest.approx(1 / (1 + 1j * frequency / 1e6), rel=1e-4)
+    assert second["second.txt"]["v(out)"] == pytest.approx(1 / (1 + 2j * frequency / 1e6),
+                                                           rel=1e-4)
+    table = step["step.txt"]
+    assert table["v(out)"][table["time"] < 1e-6] == pytest.approx(0, abs=1e-9)
+    assert table["v(out)"][-1] == pytest.approx(1 - math.exp(-1.9995e-6 / 318.31e-9), abs=1e-3)
+
+    deck = (tmp_path / "session" / "deck.sp").read_text().splitlines()
+    assert deck[0] == "ideal rc low-pass for the session runner"
+    control = deck[deck.index(".control") + 1:deck.index(".endc")]
+    assert control[0] == "set num_threads=1"
+    assert "alter r1 2k" in control and not [line for line in control if "source" in line]
+    assert deck[-1] == ".end"
+
+
+def test_session_step_failure_raises(tmp_path):
+    circuit = (CASES / "session_rc.sp").read_text()
+    with Session(circuit, tmp_path / "session") as session:
+        with pytest.raises(SimulationError, match="step 2"):
+            session.run(["alter r9 2k"])
+        with pytest.raises(SimulationError):
+            session.run(["nosuchcommand"])
+        with pytest.raises(ValueError, match="no such file"):
+            session.run(["echo nothing written"], ["absent.txt"])
+
+
+def test_session_that_quits_raises(tmp_path):
+    circuit = (CASES / "session_rc.sp").read_text()
+    with Session(circuit, tmp_path / "session") as session:
+        with pytest.raises(SimulationError, match="exited"):
+            session.run(["quit"])
+
+
+def test_session_refuses_a_control_block(tmp_path):
+    circuit = (CASES / "ideal_rc.sp").read_text()
+    with pytest.raises(ValueError, match="control"):
+        Session(circuit, tmp_path / "session")

@@ -104,21 +104,21 @@ def test_trim_deck_keeps_its_title(bench):
 
 
 def test_compare_uses_sweep_ends(bench, monkeypatch):
-    decks = []
+    runs = []
 
-    def differential(name, deck, scale):
-        decks.append(deck)
+    def ac(name, code, analysis):
+        runs.append((name, code, analysis))
         return np.array([10.2e6, 10.7e6, 11.2e6]), np.array([0.3 + 0.4j, 1.0, 0.06 - 0.08j])
 
-    monkeypatch.setattr(bench, "_differential", differential)
+    monkeypatch.setattr(bench, "_ac", ac)
     low, high = bench.compare(24)
     assert (low, high) == (pytest.approx(0.5), pytest.approx(0.1))
-    assert "ac lin 3 10.2meg 11.2meg" in decks[0].splitlines()
+    assert runs == [("search_code24", 24, "ac lin 3 10.2meg 11.2meg")]
 
 
 def test_compare_with_one_point_raises(bench, monkeypatch):
-    monkeypatch.setattr(bench, "_differential",
-                        lambda name, deck, scale: (np.array([10.2e6]), np.array([0.5 + 0j])))
+    monkeypatch.setattr(bench, "_ac",
+                        lambda name, code, analysis: (np.array([10.2e6]), np.array([0.5 + 0j])))
     with pytest.raises(ValueError, match="frequencies"):
         bench.compare(24)
 
@@ -163,6 +163,8 @@ def test_output_noise_fault_raises(bench, monkeypatch, fault):
 # whole flow
 
 class FakeBench:
+    parallel_trials = False
+
     def __init__(self):
         self.codes = []
 
@@ -180,7 +182,7 @@ class FakeBench:
 def test_noise_refers_output_to_input(capsys):
     bench = FakeBench()
     lines = dict(noise.noise(bench))
-    # three rounds of a trial and both trials that can follow it
-    assert {32, 16, 24, 28, 26, 25} <= set(bench.codes) and len(bench.codes) == 9
+    # one trial a bit, in order
+    assert bench.codes == [32, 16, 24, 28, 26, 25]
     assert lines["code"] == 24
     assert lines["in_uvrms"] == pytest.approx(500)

@@ -56,3 +56,33 @@ def test_fixture_without_default_order_raises(bench):
     fixture.write_text(fixture.read_text().replace("order6=0", "order6=1"))
     with pytest.raises(ValueError, match="order6=0"):
         trim.TransistorBench(bench.setup)
+
+
+def test_code_commands_hold_every_pin():
+    commands = trim.code_commands(37, 1.71)
+    assert commands == [
+        "alter @vt5[pwl] = [ 0 1.71 1 1.71 2 1.71 ]",
+        "alter @vt4[pwl] = [ 0 0 1 0 2 0 ]",
+        "alter @vt3[pwl] = [ 0 0 1 0 2 0 ]",
+        "alter @vt2[pwl] = [ 0 1.71 1 1.71 2 1.71 ]",
+        "alter @vt1[pwl] = [ 0 0 1 0 2 0 ]",
+        "alter @vt0[pwl] = [ 0 1.71 1 1.71 2 1.71 ]",
+    ]
+
+
+@pytest.mark.parametrize("code", [-1, 64, 2.0])
+def test_code_commands_reject_bad_code(code):
+    with pytest.raises(ValueError):
+        trim.code_commands(code, 1.8)
+
+
+@pytest.mark.parametrize("header", ["* no supply\n", ".param vdd=1.8\n.param vdd=1.71\n"])
+def test_ac_bench_needs_one_supply_level(project, header):
+    project.header.write_text(header)
+    with pytest.raises(ValueError, match="vdd"):
+        trim.AcSearchBench(project)
+
+
+def test_ac_bench_reads_the_supply(project):
+    project.header.write_text("* ss\n.param vdd=1.71\n")
+    assert trim.AcSearchBench(project).vdd == pytest.approx(1.71)

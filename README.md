@@ -164,10 +164,16 @@ the drift after trim.
 
 The trim bench searched code 22 at tt (untrimmed centre 10.568 MHz),
 code 4 at ss_cold (7.846 MHz untrimmed) and code 43 at ff_hot
-(13.489 MHz untrimmed), each by two-tone transients on the extracted
-integrator, three trials at a time (`begif/search.py`, `search_ahead`: each
-trial with both trials that can follow it, the same decisions as the
-search one trial at a time). The supply rejection of every sample of that
+(13.489 MHz untrimmed) on the extracted integrator. The bench takes the two
+amplitudes of each trial from an AC run at 10.2 and 11.2 MHz, one trial at
+a time. The same search by two-tone transients, as the baseband runs it
+(`make twotone`, which was the trim bench of the CI run of revision
+3bcd28d), returned the same three codes. Its ratios A(11.2 MHz) /
+A(10.2 MHz) read 0.4 to 6% under the AC ones at the same codes at tt and
+ff_hot, as if the centre sat slightly lower, which fits the integration
+error of a transient at steps of up to 2 ns. The closest trial, code 43 at
+ff_hot, still keeps its bit by either measure (0.817 and 0.865 against
+0.796). The supply rejection of every sample of that
 run, in dB, is 37.58, 53.99, 34.10, 39.61, 41.31, 39.41, 47.82, 41.70,
 41.45, 35.17, 37.20, 35.06, 41.45, 35.08, 37.41, 39.75, 32.46, 34.57, 45.58
 and 39.35 for samples 1 to 20 (median 39.38 dB). Before the mode cells the
@@ -453,8 +459,8 @@ stretch row like the fourth-order one) reads 1219 uVrms, against 300.
 ![Both modes at code 23, tt](doc/modes_response.png)
 
 The plot above is written by `make sim` (ac6 bench: the fourth-order AC run,
-then `alterparam order6=1` and the sixth-order run from its own operating
-point). At code 23 and tt it reads 10.568 MHz, 0.791 MHz and +1.15 dB in
+then ORDER6 set high on its source by alter and the sixth-order run from its
+own operating point). At code 23 and tt it reads 10.568 MHz, 0.791 MHz and +1.15 dB in
 fourth order and 10.609 MHz, 0.798 MHz and +0.71 dB in sixth order.
 
 Supply rejection in the sixth-order mode is judged over 20 mismatch samples
@@ -486,7 +492,8 @@ the crossings of the specification's ranges (slow and hot at 1.71 V, fast and
 cold at 1.89 V, and the passive corners against the transistor ones);
 `signoff sim benches/skewed.toml tone` runs the power-up tone at the skewed
 process corners (`... trim` the trimmed filter there), `make drift` reads
-the model and the transistors at -40 and 85 C, `make mismatch` reads supply
+the model and the transistors at -40 and 85 C, `make twotone` runs the trim
+search by two-tone transients at the three corners, `make mismatch` reads supply
 rejection over 60 mismatch samples of seed 1070 (below), and
 `make datasheet-plots` redraws the datasheet's plots after a whole sign-off
 run. None of these is part of CI.
@@ -523,8 +530,12 @@ the bandwidth spread that the third cut costs are in `doc/failures.rst`,
 and the design review, with the bench that covers each finding, is in
 `doc/design_review.rst`.
 
-CI runs `make sim` and `make test` on a clean clone. On revision 4f18be5
-it took 80 minutes (4789 s) on the 8 cores of this machine, past the 40
-minutes aimed at, because the trim, cmfb, noise and model benches of both
-configurations run whole-filter transients and sweeps at three corners, and
-memory allows about a dozen whole-filter runs at once.
+CI runs `make sim` and `make test` on a clean clone. Loading the whole
+filter into ngspice takes about 90 s, most of it spent expanding the kit's
+transistor models for every instance, and an operating point about 25 s
+(one run alone at tt). The benches therefore load the filter once. The trim,
+trim6, cmfb, cmfb6, noise, noise6 and bandwidth benches each drive one
+ngspice session (`begif/ngspice.py`, `Session`) and set the code, the ORDER6
+pin or the loop probes by alter between analyses, and the decks that run
+more than one case (range, ac6, psrr6, mode6) use alter as well, because
+alterparam with reset loads the whole filter again.
