@@ -555,6 +555,14 @@ def _run(setup, name, deck, outputs):
     return setup.folder / name
 
 
+def _passband_and_close(bench, code, label):
+    # an idle session keeps its ngspice slot while the block runs wait for one
+    try:
+        return bench.passband(code, label)
+    finally:
+        bench.close()
+
+
 def _biquad(a, b):
     # node b carries the same bank as node a, whose steps are measured
     frequency = sweep_frequencies()
@@ -607,7 +615,7 @@ def simulate_sixth(setup, code=NOMINAL_CODE):
     """The node runs of the fourth-order model, the runs of the mode's
     elements, and the whole filter in sixth order on transistors."""
     with SixthOrderBench(setup) as bench, ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        whole = pool.submit(bench.passband, code, f"sixth_code{code}")
+        whole = pool.submit(_passband_and_close, bench, code, f"sixth_code{code}")
         jobs = {
             "node_a": pool.submit(_run, setup, "node_a", node_deck(setup, NODE_A),
                                   [output for output, _, _ in node_runs(NODE_A)]),

@@ -1,6 +1,5 @@
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -74,10 +73,12 @@ class NoiseBench(AcSearchBench):
 def noise(bench):
     result = searched(bench)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        passband = pool.submit(bench.passband, result.code, "trimmed")
-        output = pool.submit(bench.output_noise, result.code)
-        passband, output = passband.result(), output.result()
+    passband = bench.passband(result.code, "trimmed")
+
+    # an idle session keeps its ngspice slot, so it is closed before the
+    # noise run waits for one
+    bench.close()
+    output = bench.output_noise(result.code)
 
     print(f"passband peak {passband.peak_gain:.6g} at {passband.peak_frequency / 1e6:.4f} MHz, "
           f"centre {passband.centre / 1e6:.4f} MHz, output noise {1e6 * output:.6g} uVrms")

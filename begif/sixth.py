@@ -1,6 +1,5 @@
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -27,11 +26,12 @@ def attenuation_db(frequency, magnitude, band):
 def trim(bench):
     result = searched(bench)
 
-    # at most two ngspice processes, each in its own folder
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        response = pool.submit(bench.response, result.code, "trimmed")
-        intermod = pool.submit(bench.intermod, result.code, "trimmed")
-        (frequency, magnitude), intermod = response.result(), intermod.result()
+    frequency, magnitude = bench.response(result.code, "trimmed")
+
+    # an idle session keeps its ngspice slot, so it is closed before the
+    # two-tone run waits for one
+    bench.close()
+    intermod = bench.intermod(result.code, "trimmed")
 
     band = measure.edges(frequency, magnitude)
     return [

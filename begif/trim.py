@@ -276,12 +276,13 @@ def searched(bench):
 def trim(bench):
     result = searched(bench)
 
-    # the two-tone run in a process of its own beside the AC runs
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        intermod = pool.submit(bench.intermod, result.code, "trimmed")
-        trimmed = bench.passband(result.code, "trimmed")
-        nominal = bench.passband(NOMINAL_CODE, "nominal")
-        intermod = intermod.result()
+    trimmed = bench.passband(result.code, "trimmed")
+    nominal = bench.passband(NOMINAL_CODE, "nominal")
+
+    # an idle session keeps its ngspice slot, so it is closed before the
+    # two-tone run waits for one
+    bench.close()
+    intermod = bench.intermod(result.code, "trimmed")
 
     return [
         ("code", result.code),

@@ -680,3 +680,7 @@ reset. Run at tt after the change, the trim, cmfb, range, noise, ac6,
 trim6, mode6, model6 and psrr6 benches (the last on two samples) print the
 same figures as in the CI run of 3bcd28d, cmfb6 the same within 0.001 deg,
 and the trim bench the same codes and figures at ss_cold and ff_hot.
+A first CI run of the change stalled after 13 minutes with five of the six
+ngspice slots held by idle sessions, whose benches waited for a slot for
+their two-tone or noise run. A bench now closes its session before it
+starts any other run.

@@ -175,7 +175,12 @@ class FakeBench:
     def passband(self, code, label):
         return Passband(10.7e6, 0.8, 10.3e6, 11.1e6, math.sqrt(10.3e6 * 11.1e6), 0.8e6)
 
+    def close(self):
+        self.codes.append("closed")
+
     def output_noise(self, code):
+        # the session's slot must be free before the noise run takes one
+        assert self.codes[-1] == "closed"
         return 400e-6
 
 
@@ -183,6 +188,6 @@ def test_noise_refers_output_to_input(capsys):
     bench = FakeBench()
     lines = dict(noise.noise(bench))
     # one trial a bit, in order
-    assert bench.codes == [32, 16, 24, 28, 26, 25]
+    assert bench.codes == [32, 16, 24, 28, 26, 25, "closed"]
     assert lines["code"] == 24
     assert lines["in_uvrms"] == pytest.approx(500)

@@ -1,7 +1,10 @@
+import math
+
+import numpy as np
 import pytest
 
-from begif import trim
-from begif.measure import Intermod
+from begif import search, sixth, trim
+from begif.measure import Intermod, Passband
 
 @pytest.fixture
 def bench(project):
@@ -86,3 +89,46 @@ def test_ac_bench_needs_one_supply_level(project, header):
 def test_ac_bench_reads_the_supply(project):
     project.header.write_text("* ss\n.param vdd=1.71\n")
     assert trim.AcSearchBench(project).vdd == pytest.approx(1.71)
+
+
+class FakeBench:
+    parallel_trials = False
+
+    def __init__(self):
+        self.calls = []
+
+    def compare(self, code):
+        self.calls.append(code)
+        return (1.0, 0.5) if code > 24 else (0.5, 1.0)
+
+    def passband(self, code, label):
+        self.calls.append(label)
+        return Passband(10.7e6, 1.0, 10.3e6, 11.1e6, math.sqrt(10.3e6 * 11.1e6), 0.8e6)
+
+    def response(self, code, label):
+        self.calls.append(label)
+        frequency = np.linspace(5e6, 22e6, 341)
+        return frequency, np.abs(search.biquad_pair(frequency, 10.7e6, 7))
+
+    def close(self):
+        self.calls.append("closed")
+
+    def intermod(self, code, label):
+        # the session's slot must be free before the two-tone run takes one
+        assert self.calls[-1] == "closed"
+        self.calls.append("intermod")
+        return Intermod(-40.0, 10.6e6, 10.8e6, 0.05, 0.05, 0, 0)
+
+
+def test_trim_closes_the_session_before_the_two_tone_run():
+    bench = FakeBench()
+    lines = dict(trim.trim(bench))
+    assert bench.calls == [32, 16, 24, 28, 26, 25, "trimmed", "nominal", "closed", "intermod"]
+    assert lines["code"] == 24 and lines["im3_dbc"] == -40.0
+
+
+def test_sixth_order_trim_closes_the_session_before_the_two_tone_run():
+    bench = FakeBench()
+    lines = dict(sixth.trim(bench))
+    assert bench.calls[-3:] == ["trimmed", "closed", "intermod"]
+    assert lines["f0_mhz"] == pytest.approx(10.7, rel=1e-3)
