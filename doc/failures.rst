@@ -684,3 +684,8 @@ A first CI run of the change stalled after 13 minutes with five of the six
 ngspice slots held by idle sessions, whose benches waited for a slot for
 their two-tone or noise run. A bench now closes its session before it
 starts any other run.
+The next CI run (revision 2ed4a89) failed the cmfb row at ss_cold. The
+bench's second session waited 28 minutes for an ngspice slot, so the bench
+passed its default limit of 30 minutes. The cmfb and model benches of both
+configurations now have 60 minutes, as trim, noise and bandwidth already
+had.
