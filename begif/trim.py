@@ -74,6 +74,11 @@ def two_tones(low_hz, high_hz, peak):
 AC_INPUT = "vsp sp vcm dc 0 ac 0.5\nvsn sn vcm dc 0 ac 0.5 180"
 
 
+def check_code(code):
+    if not (isinstance(code, int) and 0 <= code < 64):
+        raise ValueError(f"code {code!r} is not a 6-bit integer")
+
+
 class TransistorBench:
     name = "begif trim"
     parents = CELLS
@@ -108,8 +113,7 @@ class TransistorBench:
         pass
 
     def netlist(self, title, code, sources):
-        if not (isinstance(code, int) and 0 <= code < 64):
-            raise ValueError(f"code {code!r} is not a 6-bit integer")
+        check_code(code)
         fixture = DEFAULT_CODE.sub(f".param code={code}", self.fixture)
         fixture = DEFAULT_ORDER6.sub(f".param order6={self.order6}", fixture)
         includes = [self.setup.header, self.setup.netlist] + self.cells
@@ -201,8 +205,7 @@ def header_vdd(header):
 def code_commands(code, vdd):
     """alter lines that set the trim pins of the fixture to a code, holding
     each pin's level over the three points of its pwl source."""
-    if not (isinstance(code, int) and 0 <= code < 64):
-        raise ValueError(f"code {code!r} is not a 6-bit integer")
+    check_code(code)
     commands = []
     for bit in reversed(range(6)):
         level = f"{vdd * ((code >> bit) & 1):.6g}"
