@@ -92,10 +92,9 @@ class Session:
     """One ngspice process in pipe mode that loads a circuit once and runs
     several analyses on it, each step checked like a batch run.
 
-    Loading the whole filter costs about 90 s of a run's CPU time, most of it
-    spent setting up the kit's per-instance models, so a bench that runs many
-    analyses on one circuit changes it by alter between them. The session's
-    deck.sp holds the circuit and every command sent, as a batch deck."""
+    A bench that runs many analyses on one circuit changes it by alter
+    between them, so the whole filter is parsed once. The session's deck.sp
+    holds the circuit and every command sent, as a batch deck."""
 
     def __init__(self, circuit, folder):
         if re.search(r"^[ \t]*\.control\b", circuit, re.IGNORECASE | re.MULTILINE):

@@ -39,7 +39,7 @@ class NoiseBench(AcSearchBench):
 
         # a save list empties the noise plots, so the deck saves nothing of its own
         return "\n".join([
-            *self.netlist("output noise", code, AC_INPUT),
+            *self.netlist("output noise", code, AC_INPUT, klu=False),
             ".control",
             "set num_threads=1",
             f"noise v(outp,outn) vsp {sweep}",

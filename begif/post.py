@@ -15,8 +15,8 @@ TONE_STOP = 16e-6
 RANGE_CODES = (0, 23, 63)
 SWEEP_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 PSRR_HZ = 10.7e6
-PSRR_START = 5e6
-PSRR_STOP = 22e6
+PSRR_SIGNAL = (8e6, 14e6)
+PSRR_RIPPLE = (10.6e6, 10.8e6)
 PSRR_LINEAR_STEP = 50e3
 PSRR_PER_DECADE = 200
 SOURCE_TOLERANCE = 1e-6
@@ -61,10 +61,11 @@ def codes(folder):
             for code in SWEEP_CODES]
 
 
-def _sweep(path, frequency):
-    if frequency[0] > PSRR_START or frequency[-1] < PSRR_STOP:
+def _sweep(path, frequency, span):
+    start, stop = span
+    if frequency[0] > start or frequency[-1] < stop:
         raise ValueError(f"{path.name}: sweep {frequency[0]:.6g} to {frequency[-1]:.6g} Hz "
-                         f"does not cover {PSRR_START:.6g} to {PSRR_STOP:.6g} Hz")
+                         f"does not cover {start:.6g} to {stop:.6g} Hz")
     if np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path.name}: frequency is not strictly increasing")
     linear = np.max(np.diff(frequency)) <= PSRR_LINEAR_STEP * (1 + 1e-6)
@@ -87,7 +88,7 @@ def psrr(folder):
     path = folder / "psrr_signal.txt"
     frequency, outp, outn, supply, inp, inn, _, op_outp, op_outn = _load(
         path, names + ["op_outp", "op_outn"])
-    _sweep(path, frequency)
+    _sweep(path, frequency, PSRR_SIGNAL)
     _source(path, "supply ripple v(bb)", supply, 0)
     _source(path, "input v(sp) - v(sn)", inp - inn, 1)
     passband = measure.edges(frequency, np.abs(outp - outn))
@@ -101,7 +102,7 @@ def psrr(folder):
     # supply ripple run
     path = folder / "psrr_ripple.txt"
     ripple_frequency, outp, outn, supply, inp, inn, vcm = _load(path, names)
-    _sweep(path, ripple_frequency)
+    _sweep(path, ripple_frequency, PSRR_RIPPLE)
     _source(path, "supply ripple v(bb)", supply, 1)
     _source(path, "input v(sp) - v(vcm)", inp - vcm, 0)
     _source(path, "input v(sn) - v(vcm)", inn - vcm, 0)

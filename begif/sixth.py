@@ -27,10 +27,6 @@ def trim(bench):
     result = searched(bench)
 
     frequency, magnitude = bench.response(result.code, "trimmed")
-
-    # an idle session keeps its ngspice slot, so it is closed before the
-    # two-tone run waits for one
-    bench.close()
     intermod = bench.intermod(result.code, "trimmed")
 
     band = measure.edges(frequency, magnitude)

@@ -21,6 +21,10 @@ DEFAULT_ORDER6 = re.compile(r"^[ \t]*\.param[ \t]+order6[ \t]*=[ \t]*0[ \t]*$",
                             re.IGNORECASE | re.MULTILINE)
 OUTPUT = "out.txt"
 
+# KLU solves the whole filter's matrix faster than Sparse, but this ngspice
+# refuses .noise under it, so noise decks leave it out
+KLU = ".option klu"
+
 SEARCH_PEAK = 5e-3
 SEARCH_START = 3e-6
 SEARCH_STOP = 8e-6
@@ -73,6 +77,25 @@ def two_tones(low_hz, high_hz, peak):
 
 AC_INPUT = "vsp sp vcm dc 0 ac 0.5\nvsn sn vcm dc 0 ac 0.5 180"
 
+# the session's inputs: the ac drive, and in series with it the two-tone
+# sources of the im3 run, silent until their amplitudes are set by alter
+SESSION_INPUT = "\n".join([
+    "vsp sp sp0 dc 0 ac 0.5",
+    f"vsp1 sp0 sp1 sin(0 0 {IM3_LOW_HZ / 1e6:g}meg)",
+    f"vsp2 sp1 vcm sin(0 0 {IM3_HIGH_HZ / 1e6:g}meg)",
+    "vsn sn sn0 dc 0 ac 0.5 180",
+    f"vsn1 sn0 sn1 sin(0 0 {IM3_LOW_HZ / 1e6:g}meg)",
+    f"vsn2 sn1 vcm sin(0 0 {IM3_HIGH_HZ / 1e6:g}meg)",
+])
+
+
+def tone_commands(low_hz, high_hz, peak):
+    """alter lines that give the session's two-tone sources their amplitudes."""
+    peak = f"{peak * 1e3:g}m"
+    return [f"alter @v{side}{index}[sin] = [ 0 {sign}{peak} {frequency / 1e6:g}meg ]"
+            for side, sign in (("sp", ""), ("sn", "-"))
+            for index, frequency in ((1, low_hz), (2, high_hz))]
+
 
 def check_code(code):
     if not (isinstance(code, int) and 0 <= code < 64):
@@ -112,7 +135,7 @@ class TransistorBench:
     def close(self):
         pass
 
-    def netlist(self, title, code, sources):
+    def netlist(self, title, code, sources, klu=True):
         check_code(code)
         fixture = DEFAULT_CODE.sub(f".param code={code}", self.fixture)
         fixture = DEFAULT_ORDER6.sub(f".param order6={self.order6}", fixture)
@@ -121,6 +144,7 @@ class TransistorBench:
             f"{self.name}, {title} at code {code}"
             + (", sixth order" if self.order6 else ""),
             *(f'.include "{path}"' for path in includes),
+            *([KLU] if klu else []),
             "",
             f"* {FIXTURE} at code {code}, order6 {self.order6}",
             fixture.rstrip(),
@@ -215,8 +239,9 @@ def code_commands(code, vdd):
 
 class AcSearchBench(TransistorBench):
     """The same search, with amplitudes from short AC runs in place of two-tone
-    transients. Every AC run of the bench shares one ngspice session, whose
-    code is changed by alter, so the whole filter is loaded once."""
+    transients. Every run of the bench, the im3 transient too, shares one
+    ngspice session, whose code is changed by alter, so the whole filter is
+    loaded once."""
 
     parallel_trials = False
 
@@ -231,15 +256,19 @@ class AcSearchBench(TransistorBench):
             session.__exit__(None, None, None)
 
     def _ac(self, name, code, analysis):
+        return self._run(name, code, [analysis], "frequency")
+
+    def _run(self, name, code, analysis, scale):
         if self._session is None:
-            circuit = "\n".join([*self.netlist("ac session", NOMINAL_CODE, AC_INPUT), ".end", ""])
+            circuit = "\n".join([*self.netlist("session", NOMINAL_CODE, SESSION_INPUT),
+                                 ".end", ""])
             self._session = Session(circuit, self.setup.folder / SESSION).__enter__()
             self._session.run(["set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)"])
         output = f"{name}.txt"
-        table = self._session.run([*code_commands(code, self.vdd), analysis,
+        table = self._session.run([*code_commands(code, self.vdd), *analysis,
                                    f"wrdata {output} v(outp) v(outn)"], [output])[output]
         path = self._session.folder / output
-        return (vector(table, "frequency", path),
+        return (vector(table, scale, path),
                 vector(table, "v(outp)", path) - vector(table, "v(outn)", path))
 
     def compare(self, code):
@@ -255,6 +284,13 @@ class AcSearchBench(TransistorBench):
         frequency, output = self._ac(f"ac_{label}", code,
                                      f"ac dec {AC_PER_DECADE} {AC_START} {AC_STOP}")
         return frequency, np.abs(output)
+
+    def intermod(self, code, label):
+        analysis = f"tran 1n {IM3_STOP * 1e6:g}u 0 {self.max_step}"
+        time, output = self._run(f"im3_{label}", code,
+                                 [*tone_commands(IM3_LOW_HZ, IM3_HIGH_HZ, IM3_PEAK), analysis],
+                                 "time")
+        return measure.im3_dbc(time, output, IM3_LOW_HZ, IM3_HIGH_HZ, IM3_START, IM3_STOP)
 
 
 def tone_gain_db(intermod):
@@ -281,10 +317,6 @@ def trim(bench):
 
     trimmed = bench.passband(result.code, "trimmed")
     nominal = bench.passband(NOMINAL_CODE, "nominal")
-
-    # an idle session keeps its ngspice slot, so it is closed before the
-    # two-tone run waits for one
-    bench.close()
     intermod = bench.intermod(result.code, "trimmed")
 
     return [

@@ -3,6 +3,7 @@ whole filter ac response at the nominal code
 .include ../cells/biquad.spice
 .include ../cells/begif_filter.spice
 .include fixture.sp
+.option klu
 
 vbb bb 0 {vdd}
 vsp sp vcm dc 0 ac 0.5

@@ -3,6 +3,7 @@ begif code step, trim bank bottom plates after a step from code 0 to 32
 .include ../cells/biquad.spice
 .include ../cells/begif_filter.spice
 .include fixture.sp
+.option klu
 
 * supply ramp from the baseband, inputs quiet
 vbb bb 0 pwl(0 0 1u {vdd})

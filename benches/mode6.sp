@@ -3,6 +3,7 @@ whole filter with order6 toggled while running, at the nominal code
 .include ../cells/biquad.spice
 .include ../cells/begif_filter.spice
 .include fixture.sp
+.option klu
 
 vbb bb 0 {vdd}
 vsp sp vcm dc 0
@@ -15,7 +16,9 @@ set num_threads=1
 let level = @vbb[dc]
 alter @vmode[pwl] = [ 0 0 0.5u 0 0.505u $&level 11u $&level 11.005u 0 ]
 save v(vcm) v(xdut.mp) v(xdut.mn) v(xdut.b1p) v(xdut.b1n) v(xdut.m2p) v(xdut.m2n) v(xdut.b2p) v(xdut.b2n) v(xdut.m3p) v(xdut.m3n) v(xdut.b3p) v(xdut.b3n) i(vbb)
-tran 1n 21.5u 0 2n
+
+* no tone, so the step may grow to 10 ns away from the mode edges
+tran 1n 21.5u 0 10n
 
 * common mode of every integrating node 10 us after each edge
 let cm1 = abs(v(xdut.mp) + v(xdut.mn) - 2*v(vcm))/2

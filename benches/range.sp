@@ -3,6 +3,7 @@ begif trim range, whole filter ac at codes 0, 23 and 63
 .include ../cells/biquad.spice
 .include ../cells/begif_filter.spice
 .include fixture.sp
+.option klu
 
 vbb bb 0 {vdd}
 vsp sp vcm dc 0 ac 0.5

@@ -3,6 +3,7 @@ whole filter from power-up, 10.7 mhz tone at the nominal code
 .include ../cells/biquad.spice
 .include ../cells/begif_filter.spice
 .include fixture.sp
+.option klu
 
 * supply ramp from the baseband, then a 100 mvpp differential tone
 vbb bb 0 pwl(0 0 1u {vdd})

@@ -53,15 +53,16 @@ def test_missing_folder_fails(monkeypatch):
 
 # supply rejection
 
-PSRR_FREQUENCY = np.linspace(5e6, 22e6, 341)
+SIGNAL_FREQUENCY = np.linspace(8e6, 14e6, 121)
+RIPPLE_FREQUENCY = np.linspace(10.6e6, 10.8e6, 5)
 
 
 def write_psrr(folder, fault=None):
-    frequency = PSRR_FREQUENCY
+    frequency = SIGNAL_FREQUENCY
     if fault == "coarse sweep":
-        frequency = np.linspace(5e6, 22e6, 101)
+        frequency = np.linspace(8e6, 14e6, 31)
     elif fault == "short sweep":
-        frequency = np.linspace(8e6, 22e6, 281)
+        frequency = np.linspace(9e6, 14e6, 101)
     vcm = np.full(frequency.size, 3e-5 + 1e-5j)
 
     signal = 0.9 * cascade(frequency, 10.7e6)
@@ -74,6 +75,9 @@ def write_psrr(folder, fault=None):
         "v(bb)": supply, "v(sp)": vcm + 0.5, "v(sn)": vcm - 0.5, "v(vcm)": vcm,
         "op_outp": np.full(frequency.size, 1.062), "op_outn": op_outn})
 
+    frequency = RIPPLE_FREQUENCY
+    if fault == "short ripple sweep":
+        frequency = np.linspace(10.65e6, 10.8e6, 4)
     common = 0.07 - 0.03j
     ripple = 0.01 * np.exp(1j * frequency / 1e6) * (fault != "no ripple")
     vcm = np.full(frequency.size, 0.19 + 0.006j)
@@ -95,7 +99,7 @@ def test_psrr(folder, capsys):
 
 def test_psrr_ripple_between_points(folder, capsys):
     write_psrr(folder)
-    frequency = np.linspace(4.975e6, 22.025e6, 342)
+    frequency = np.linspace(10.575e6, 10.825e6, 6)
     ripple = 0.01 + 0.002 * (frequency - 10.7e6) / 1e6
     write_wrdata(folder / "psrr_ripple.txt", {
         "frequency": frequency, "v(outp)": ripple / 2 + 0j, "v(outn)": -ripple / 2 + 0j,
@@ -107,7 +111,8 @@ def test_psrr_ripple_between_points(folder, capsys):
 
 @pytest.mark.parametrize("fault", ["missing signal", "missing ripple", "garbled", "empty",
                                    "ripple in signal run", "signal in ripple run", "no ripple",
-                                   "coarse sweep", "short sweep", "op varies"])
+                                   "coarse sweep", "short sweep", "short ripple sweep",
+                                   "op varies"])
 def test_psrr_fails_on_bad_run(folder, capsys, fault):
     write_psrr(folder, fault)
     if fault == "missing signal":

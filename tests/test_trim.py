@@ -26,6 +26,14 @@ def test_deck_replaces_default_code(bench):
     assert lines[-1] == ".end"
 
 
+def test_deck_takes_klu_unless_told(bench):
+    lines = bench.deck("x", 5, "", "op").splitlines()
+    assert lines.count(".option klu") == 1
+    assert lines.index(".option klu") < lines.index(".control")
+    plain = bench.netlist("x", 5, "", klu=False)
+    assert ".option klu" not in plain
+
+
 @pytest.mark.parametrize("code", [-1, 64, 2.0])
 def test_deck_rejects_bad_code(bench, code):
     with pytest.raises(ValueError):
@@ -73,6 +81,41 @@ def test_code_commands_hold_every_pin():
     ]
 
 
+def test_tone_commands_set_both_inputs():
+    assert trim.tone_commands(10.6e6, 10.8e6, 25e-3) == [
+        "alter @vsp1[sin] = [ 0 25m 10.6meg ]",
+        "alter @vsp2[sin] = [ 0 25m 10.8meg ]",
+        "alter @vsn1[sin] = [ 0 -25m 10.6meg ]",
+        "alter @vsn2[sin] = [ 0 -25m 10.8meg ]",
+    ]
+
+
+def test_session_tones_are_silent_until_set():
+    lines = trim.SESSION_INPUT.splitlines()
+    assert "vsp sp sp0 dc 0 ac 0.5" in lines and "vsn sn sn0 dc 0 ac 0.5 180" in lines
+    assert "vsp1 sp0 sp1 sin(0 0 10.6meg)" in lines and "vsn2 sn1 vcm sin(0 0 10.8meg)" in lines
+
+
+def test_session_im3_sets_tones_and_code(project, monkeypatch):
+    project.header.write_text("* tt\n.param vdd=1.8\n")
+    bench = trim.AcSearchBench(project)
+    sent = []
+    time = np.linspace(0, 9e-6, 9001)
+    tones = 0.05 * (np.sin(2 * np.pi * 10.6e6 * time) + np.sin(2 * np.pi * 10.8e6 * time))
+    products = 5e-4 * np.sin(2 * np.pi * 10.4e6 * time)
+
+    def run(name, code, analysis, scale):
+        sent.append((name, code, analysis, scale))
+        return time, tones + products
+
+    monkeypatch.setattr(bench, "_run", run)
+    intermod = bench.intermod(22, "trimmed")
+    [(name, code, analysis, scale)] = sent
+    assert (name, code, scale) == ("im3_trimmed", 22, "time")
+    assert analysis == [*trim.tone_commands(10.6e6, 10.8e6, 25e-3), "tran 1n 9u 0 2n"]
+    assert intermod.dbc == pytest.approx(-40, abs=0.01)
+
+
 @pytest.mark.parametrize("code", [-1, 64, 2.0])
 def test_code_commands_reject_bad_code(code):
     with pytest.raises(ValueError):
@@ -114,21 +157,19 @@ class FakeBench:
         self.calls.append("closed")
 
     def intermod(self, code, label):
-        # the session's slot must be free before the two-tone run takes one
-        assert self.calls[-1] == "closed"
         self.calls.append("intermod")
         return Intermod(-40.0, 10.6e6, 10.8e6, 0.05, 0.05, 0, 0)
 
 
-def test_trim_closes_the_session_before_the_two_tone_run():
+def test_trim_runs_every_step_in_the_open_session():
     bench = FakeBench()
     lines = dict(trim.trim(bench))
-    assert bench.calls == [32, 16, 24, 28, 26, 25, "trimmed", "nominal", "closed", "intermod"]
+    assert bench.calls == [32, 16, 24, 28, 26, 25, "trimmed", "nominal", "intermod"]
     assert lines["code"] == 24 and lines["im3_dbc"] == -40.0
 
 
-def test_sixth_order_trim_closes_the_session_before_the_two_tone_run():
+def test_sixth_order_trim_runs_every_step_in_the_open_session():
     bench = FakeBench()
     lines = dict(sixth.trim(bench))
-    assert bench.calls[-3:] == ["trimmed", "closed", "intermod"]
+    assert bench.calls[-2:] == ["trimmed", "intermod"]
     assert lines["f0_mhz"] == pytest.approx(10.7, rel=1e-3)
