@@ -34,14 +34,16 @@ layout:
 	done
 
 # the integrator first, then both modes side by side, each with its log under
-# build/logs. Five and three cores for the plain decks and six ngspice slots
+# build/logs. Six and three workers for the benches and six ngspice slots
 # for the command benches (begif/ngspice.py) keep the whole-filter runs,
-# about 1.2 GB each, inside the machine's memory
+# about 1.2 GB each, inside the machine's memory. signoff shares a
+# configuration's workers among its faults, so six give each of the two
+# faults of signoff/begif.toml three, one for each corner
 signoff: layout
 	mkdir -p build/logs
 	status=0; signoff run signoff/integrator.toml || status=1; \
 	signoff run -j 3 $(CONFIG6) > build/logs/begif6.log 2>&1 & sixth=$$!; \
-	signoff run -j 5 $(CONFIG) || status=1; \
+	signoff run -j 6 $(CONFIG) || status=1; \
 	wait $$sixth || status=1; cat build/logs/begif6.log; exit $$status
 
 # block benches at every corner, and the code step at ss_cold

@@ -113,9 +113,9 @@ Unless stated otherwise, the corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C,
 resistors and capacitors low), and a range gives the least and greatest
 value over the three. The table is from the sign-off run of revision
-4f18be5, the first with the sixth-order mode cells. The plots and the
-sections on trim, trim yield and drift below are from the revision before
-them, whose centre at code 23 read 0.6 to 0.7% higher on the transistors.
+646b482. The plots and the sections on trim, trim yield and drift below are
+from the revision before the sixth-order mode cells, whose centre at code 23
+read 0.6 to 0.7% higher on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +422,7 @@ project's own.
      - Bench, corner
    * - Centre frequency after trim
      - 10.5395 to 10.8605 MHz
-     - 10.682 to 10.729 MHz
+     - 10.682 to 10.728 MHz
      - extracted
      - trim6, all three
    * - -3 dB bandwidth after trim

@@ -87,8 +87,9 @@ decks of its own.
      - medium
      - Edges of a sweep that ends inside the response clamp at the sweep end,
        and a loop gain with no 0 dB crossing keeps the previous margin.
-     - Sweeps from 5 to 22 MHz; the edge and phase-margin measurements raise
-       an error and never return a clamped or earlier value.
+     - Sweeps from 5 to 22 MHz (8 to 14 MHz for the untrimmed passband of
+       the supply-rejection decks); the edge and phase-margin measurements
+       raise an error and never return a clamped or earlier value.
      - tests/test_measure.py (edge outside the sweep on either side, loop gain
        that never crosses 1, both raise).
    * - DR-7

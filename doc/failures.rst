@@ -689,3 +689,35 @@ bench's second session waited 28 minutes for an ngspice slot, so the bench
 passed its default limit of 30 minutes. The cmfb and model benches of both
 configurations now have 60 minutes, as trim, noise and bandwidth already
 had.
+
+CI still past its limit after the sessions
+------------------------------------------
+
+The CI run of revision 32d6012 spent 4824 s on the spec check of
+signoff/begif.toml alone and was stopped at the two-hour limit before the
+sixth-order configuration finished. The 90 s load of the entry above is
+what ngspice takes when started by hand. Under signoff's init file, which sets
+ng_nomodcheck, the same psrr deck parses the whole filter in 8.5 s against
+101 s, so the sessions had saved little. The time went to operating points
+(15 to 20 s of gmin stepping each, repeated by every AC run), to the
+transients, and to Sparse. On a 1 us cut of the im3 deck at tt, KLU took
+18 s for the operating point against 35 s and 25.6 s for the transient
+against 40.0 s, with outputs equal within 3e-8 V. A psrr sample at tt took
+61 s of analysis with KLU and the sweeps below against 122 s before. Every whole-filter deck without a
+noise analysis now sets `.option klu` (ngspice refuses .noise under it).
+The psrr and psrr6 decks sweep the signal from 8 to 14 MHz and the ripple
+from 10.6 to 10.8 MHz, on the same 50 kHz grid as before, because the
+figure reads the peak gain and the ripple at 10.7 MHz only. The im3
+transient of the trim and trim6 benches runs in the bench's session, on two
+silent sine sources in series with each input that alter sets. The mode6
+transient, which carries no tone, lets its step grow to 10 ns (at tt the
+worst common mode moved from 12.98173 to 12.98259 mV and the run from 10.0
+to 3.7 minutes). CI runs `make test` only. The CI run of revision 646b482
+took 2941 s on this machine, with 1828 s for the spec check of
+signoff/begif.toml, 2250 s for that of signoff/begif6.toml and 1057 s for
+the two faults of signoff/begif.toml, whose three tone runs had two workers
+between them. Every figure of the result tables read the same to the
+digits printed, except the trim6 centre at tt (10.728 against 10.729 MHz),
+the model6 agreement at tt (0.147 against 0.150%) and five psrr samples by
+up to 0.03 dB. With six workers for signoff/begif.toml each of its faults
+gets three.

@@ -129,8 +129,8 @@ and wiring of the biquads from their schematics, in the sign-off run
 at the locked corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res and
 cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). Where a row holds
 at every corner the worst corner is given. The figures are from the run in
-the `.ci/run` of a clean clone of revision 4f18be5, the first with the mode
-cells, whose netlists this revision keeps. signoff's own table calls these
+the `.ci/run` of a clean clone of revision 646b482, whose netlists and
+benches this revision keeps. signoff's own table calls these
 figures "on the schematic", because bias, Gin, Gq and the biquad wiring stay
 schematic in signoff/begif.toml, but its netlist holds the flat extracted
 integrator with its 1455 wiring capacitors, so they are marked extracted
@@ -174,9 +174,9 @@ ff_hot, as if the centre sat slightly lower, which fits the integration
 error of a transient at steps of up to 2 ns. The closest trial, code 43 at
 ff_hot, still keeps its bit by either measure (0.817 and 0.865 against
 0.796). The supply rejection of every sample of that
-run, in dB, is 37.58, 53.99, 34.10, 39.61, 41.31, 39.41, 47.82, 41.70,
-41.45, 35.17, 37.20, 35.06, 41.45, 35.08, 37.41, 39.75, 32.46, 34.57, 45.58
-and 39.35 for samples 1 to 20 (median 39.38 dB). Before the mode cells the
+run, in dB, is 37.58, 53.99, 34.10, 39.61, 41.31, 39.41, 47.82, 41.71,
+41.47, 35.17, 37.20, 35.06, 41.45, 35.08, 37.42, 39.78, 32.46, 34.57, 45.58
+and 39.34 for samples 1 to 20 (median 39.38 dB). Before the mode cells the
 same draw read 32.52 dB at the worst (sample 14) and a median of 38.36 dB.
 Every change of the netlist redraws the samples, because the kit's MIM
 model draws a mismatch value for every capacitor, so the lists compare as
@@ -369,7 +369,7 @@ The planted fault tests/faults/bank_bits_swapped.patch swaps the switches of
 bank bits 4 and 5 in the schematic and the drawing, so the bank is no longer
 monotonic. The search then misses every die that needs 32 to 47 units of the
 binary bank. The sign-off run's faults check applies the patch, rebuilds the
-layout and reruns the model bench: in the sign-off run of revision 4f18be5
+layout and reruns the model bench: in the sign-off run of revision 646b482
 hit_pct falls to 0.4% at ff_hot, whose dies need about 44 units, while
 model_agreement still reads 0.04% there, so the fault is caught by
 trim_yield. The dies at tt (about 22 units) and ss_cold (about 4) keep 99.2
@@ -424,12 +424,12 @@ The rows of the sixth-order mode are the project's own, in
 `signoff/begif6.limits.toml`, and `signoff run signoff/begif6.toml` judges
 them at the same three corners with the extracted integrator. The figures
 below are from that configuration's run in a clean clone's `.ci/run`
-(revision 4f18be5, whose netlists this revision keeps).
+(revision 646b482, whose netlists and benches this revision keeps).
 
 | Row, bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Searched code, trim6 | | 22 | 4 | 43 |
-| Centre after trim (MHz), trim6 | 10.5395 to 10.8605 | 10.729 | 10.682 | 10.685 |
+| Centre after trim (MHz), trim6 | 10.5395 to 10.8605 | 10.728 | 10.682 | 10.685 |
 | -3 dB bandwidth after trim (MHz), trim6 | 0.7 to 1.0 | 0.802 | 0.959 | 0.733 |
 | Attenuation at 12.7 MHz (dB), trim6 | at least 22 | 23.76 | **20.44, missed** | 26.06 |
 | IM3 (dBc), trim6 | at most -32 | -42.0 | -42.9 | -42.7 |
@@ -439,9 +439,9 @@ below are from that configuration's run in a clean clone's `.ci/run`
 | Supply current, ORDER6 high / low (mA), mode6 | at most 3.0 at tt | 2.022 / 1.341 | 1.502 / 0.997 | 2.548 / 1.713 |
 | Worst common mode 10 us after each ORDER6 edge (mV), mode6 | at most 50 | 12.98 | 8.07 | 34.40 |
 | Gate on-resistance at VCM (kohm), switches | at most 5 | 2.54 | 3.78 | 1.21 |
-| Model centre at code 23 against the transistors (%), model6 | at most 1 | 0.150 | 0.180 | 0.123 |
+| Model centre at code 23 against the transistors (%), model6 | at most 1 | 0.147 | 0.180 | 0.123 |
 | Model dies meeting the centre row after the search (%), model6 | at least 95 | 100 | 100 | 100 |
-| Supply rejection, worst of 20 mismatch samples (dB), psrr6 | at least 30 at tt | 31.48, run alone | | |
+| Supply rejection, worst of 20 mismatch samples (dB), psrr6 | at least 30 at tt | 31.48 | | |
 
 The attenuation at ss_cold misses, because the trimmed bandwidth there is
 0.96 MHz against 0.73 MHz at ff_hot. The spread of 1/Q over the corners
@@ -464,10 +464,9 @@ own operating point). At code 23 and tt it reads 10.568 MHz, 0.791 MHz and +1.15
 fourth order and 10.609 MHz, 0.798 MHz and +0.71 dB in sixth order.
 
 Supply rejection in the sixth-order mode is judged over 20 mismatch samples
-at tt by the psrr6 bench, the fourth-order psrr deck with ORDER6 high. Run
-alone (`signoff sim signoff/begif6.toml psrr6 --corner tt --samples 20 -j 3`,
-7 minutes) it reads a worst of 31.48 dB (sample 11), and 50.26 dB at the
-best. The output offset reads up to 29.5 mV over the same samples.
+at tt by the psrr6 bench, the fourth-order psrr deck with ORDER6 high. It
+reads a worst of 31.48 dB (sample 11), and 50.26 dB at the best. The output
+offset reads up to 29.5 mV over the same samples.
 
 The planted fault tests/faults/damping_switch_inverted.patch puts the
 damping switches of biquads 1 and 2 on the mode lines in the wrong order.
@@ -507,10 +506,10 @@ figure to the specification, `signoff run signoff/begif6.toml` does the same
 for the sixth-order mode against the project's own rows in
 `signoff/begif6.limits.toml`, and `signoff run signoff/integrator.toml` signs
 the drawn integrator off on its own (DRC, LVS, extraction and its CMFB loop).
-`make test` runs the two filter configurations side by side, with five and
-three cores for their decks and six ngspice processes shared by their command
-benches (`BEGIF_NGSPICE_SLOTS`), because a whole-filter run takes about
-1.2 GB and more at once exhausted the 23 GB of the machine.
+`make test` runs the two filter configurations side by side, with six and
+three workers for their benches and six ngspice processes shared by their
+command benches (`BEGIF_NGSPICE_SLOTS`), because a whole-filter run takes
+about 1.2 GB and more at once exhausted the 23 GB of the machine.
 Only a run whose last line reads SIGNOFF PASS is signed off. While items stand
 in `signoff/pending` the run ends in SIGNOFF OPEN, and the macro is not
 released.
@@ -530,12 +529,19 @@ the bandwidth spread that the third cut costs are in `doc/failures.rst`,
 and the design review, with the bench that covers each finding, is in
 `doc/design_review.rst`.
 
-CI runs `make sim` and `make test` on a clean clone. Loading the whole
-filter into ngspice takes about 90 s, most of it spent expanding the kit's
-transistor models for every instance, and an operating point about 25 s
-(one run alone at tt). The benches therefore load the filter once. The trim,
-trim6, cmfb, cmfb6, noise, noise6 and bandwidth benches each drive one
-ngspice session (`begif/ngspice.py`, `Session`) and set the code, the ORDER6
-pin or the loop probes by alter between analyses, and the decks that run
-more than one case (range, ac6, psrr6, mode6) use alter as well, because
-alterparam with reset loads the whole filter again.
+CI runs `make test` on a clean clone. `make sim` is left out, because its
+tone and ac6 runs at tt are sign-off rows as well. Under signoff's init file
+ngspice parses the whole filter in about 8 s, but each operating point takes
+15 to 20 s of gmin stepping and every AC run repeats it. The whole-filter
+decks therefore use the KLU solver (`.option klu`), which took about half the
+time of Sparse for an operating point and two thirds for a transient step,
+with outputs equal within 3e-8 V. ngspice refuses a noise analysis under
+KLU, so the noise decks keep Sparse. The trim, trim6, cmfb, cmfb6, noise,
+noise6 and bandwidth benches each drive one ngspice session
+(`begif/ngspice.py`, `Session`) and set the code, the ORDER6 pin, the loop
+probes or the two-tone amplitudes by alter between analyses. The decks that
+run more than one case (range, ac6, psrr6, mode6) use alter as well, because
+alterparam with reset parses the filter again. The supply-rejection decks
+read the passband on a sweep from 8 to 14 MHz and the ripple at 10.7 MHz on
+a short sweep around it, and the mode6 transient, which carries no tone,
+lets its step grow to 10 ns between the mode edges.
