@@ -536,10 +536,11 @@ ngspice parses the whole filter in about 8 s, but each operating point takes
 decks therefore use the KLU solver (`.option klu`), which took about half the
 time of Sparse for an operating point and two thirds for a transient step,
 with outputs equal within 3e-8 V. ngspice refuses a noise analysis under
-KLU, so the noise decks keep Sparse. The trim, trim6, cmfb, cmfb6, noise,
-noise6 and bandwidth benches each drive one ngspice session
-(`begif/ngspice.py`, `Session`) and set the code, the ORDER6 pin, the loop
-probes or the two-tone amplitudes by alter between analyses. The decks that
+KLU, so the noise decks keep Sparse. The trim, trim6, noise, noise6 and
+bandwidth benches each drive one ngspice session (`begif/ngspice.py`,
+`Session`), and cmfb and cmfb6 one for each code, and they set the code, the
+ORDER6 pin, the loop probes or the two-tone amplitudes by alter between
+analyses. The decks that
 run more than one case (range, ac6, psrr6, mode6) use alter as well, because
 alterparam with reset parses the filter again. The supply-rejection decks
 read the passband on a sweep from 8 to 14 MHz and the ripple at 10.7 MHz on
